@@ -39,7 +39,7 @@ def step_plot(runs, target):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/nonius_pole/spec", type=pathlib.Path)
-    parser.add_argument("--out", default="docs", type=pathlib.Path)
+    parser.add_argument("--out", default="doc", type=pathlib.Path)
     args = parser.parse_args(argv)
     step_plot(args.runs, args.out / "step_response.png")
     return 0

@@ -88,7 +88,7 @@ The noise row is an estimate from `.noise` with S1 held closed, referred to the 
 by the ideal 10 Hz response, because ngspice has no periodic noise analysis. The model, the
 generator's own bench and flow, and the layout are not built yet, and signoff/pending lists them.
 
-![Step response at the three corners](docs/step_response.png)
+![Step response at the three corners](doc/step_response.png)
 
 The plot is made by `python3 analysis/plots.py` from the step runs of `make test`
 (schematic).
@@ -123,5 +123,4 @@ make test
 | analysis/ | post scripts that measure the step, the offset and the start-up, and the plots |
 | tests/ | pytest tests of those measurements, their cases and the planted faults |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| docs/ | review status, design failures and plots |
-| doc/ | the design review |
+| doc/ | the design review, design failures, the review status and plots |
