@@ -10,7 +10,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/np_*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 GENERATOR := build/rtl/np_dutygen.vvp
 
-.PHONY: all netlists rtl step test pytest signoff clean
+.PHONY: all netlists rtl step test pytest signoff crossings clean
 
 all: netlists rtl
 
@@ -31,7 +31,23 @@ $(GENERATOR): rtl/np_dutygen.sv rtl/np_dutygen_cosim.v
 
 # Step response at typical, the filter's main figure
 step: all
+	@echo "step: whole filter on transistors at tt, a 22 ms transient with the generator in Icarus; about 2 minutes on one core"
 	signoff sim $(CONFIG) step --corner tt
+
+# Crossings of the ranges, once outside CI; the logs go to build/crossings
+CROSSINGS := crossings/crossings.toml
+CROSS_EDGES := ss_1v32_0c,ff_1v08_70c,ss_1v08_0c_bcs,ff_1v32_70c_wcs
+CROSS_SKEW := sf_1v08_0c,sf_1v08_70c,fs_1v08_0c,fs_1v08_70c
+CROSS_FC := ff_1v32_0c_bcs,ss_1v08_70c_wcs
+
+crossings: all
+	@mkdir -p build/crossings
+	set -o pipefail; signoff sim $(CROSSINGS) gm gm_temp stab_out stab_hold ron start --samples 0 \
+	  --corner $(CROSS_EDGES) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	set -o pipefail; signoff sim $(CROSSINGS) start start_release ron --samples 0 \
+	  --corner $(CROSS_SKEW) --out build/crossings/skew 2>&1 | tee build/crossings/skew.log
+	set -o pipefail; signoff sim $(CROSSINGS) step --samples 0 \
+	  --corner $(CROSS_FC),$(CROSS_EDGES) --out build/crossings/step 2>&1 | tee build/crossings/step.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -2,9 +2,10 @@ input-to-output offset of the running filter
 * one mismatch sample a run
 .lib cornerMOSlv.lib mos_tt_mismatch
 
-* generator, out of reset after 1 us
+* generator in reset (track) for t_track, then running
 * Outputs reach the analog side 10 us after the Verilog time (see the step bench).
-vrst rst_n_a 0 pwl(0 0 1u 0 1.002u {dvdd})
+.param t_track = 1u
+vrst rst_n_a 0 pwl(0 0 {t_track} 0 {t_track + 2n} {dvdd})
 .model generator d_cosim simulation="ivlng" delay=10u sim_args=["$ROOT/build/rtl/np_dutygen.vvp" "+period=1000" "+duty=100"]
 .include generator.inc
 
