@@ -1,6 +1,7 @@
 hold buffer loop gain in both switch states
-* supplies
+* supplies, the buffer on its own source so that its current prints apart
 vdd vdd 0 {vdd}
+vdd_b2 vdd_b2 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * bias from the reference; its output-buffer unit into a diode like that buffer's own
@@ -21,7 +22,7 @@ xphib phib phib_in dvdd 0 sg13g2_buf_1
 xphib_n phib_n phib_in dvdd 0 sg13g2_inv_1
 
 * hold buffer, loop broken at inn by Tian's probe
-xb2 vdd 0 cap feedback hold ibn np_hold
+xb2 vdd_b2 0 cap feedback hold ibn np_hold
 vprobe feedback hold dc 0 ac 1
 iprobe 0 hold dc 0 ac 0
 
@@ -34,7 +35,7 @@ xgm vdd 0 cap cap ota ibn_gm np_gm
 cwire ota 0 30f
 
 .control
-save hold ota feedback cap phi phi_n phib phib_n i(vdd) i(vprobe)
+save hold ota feedback cap phi phi_n phib phib_n i(vdd) i(vdd_b2) i(vprobe)
 
 * hold phase: S2 closed, S1 open
 op
@@ -42,9 +43,11 @@ echo "hold_phi = $&v(phi)"
 echo "hold_phi_n = $&v(phi_n)"
 echo "hold_phib = $&v(phib)"
 echo "hold_phib_n = $&v(phib_n)"
-let supply_na = -i(vdd)*1e9
+let supply_na = -(i(vdd) + i(vdd_b2))*1e9
+let b2_na = -i(vdd_b2)*1e9
 let offset_mv = (v(hold) - v(cap))*1e3
 echo "supply_na = $&supply_na"
+echo "b2_na = $&b2_na"
 echo "offset_mv = $&offset_mv"
 
 ac dec 20 0.1 1g

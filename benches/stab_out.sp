@@ -1,6 +1,7 @@
 output buffer loop gain
-* supply
+* supplies, the buffer on its own source so that its current prints apart
 vdd vdd 0 {vdd}
+vdd_b1 vdd_b1 0 {vdd}
 
 * bias from the reference; its hold-buffer unit into a diode like that buffer's own
 xref vdd 0 ibn_gm ibn ibn_hold np_iref
@@ -10,7 +11,7 @@ xhold_load ibn_hold ibn_hold 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 vcap cap 0 0.6
 
 * buffer, loop broken at inn by Tian's probe
-xb1 vdd 0 cap feedback out ibn np_buf
+xb1 vdd_b1 0 cap feedback out ibn np_buf
 vprobe feedback out dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
@@ -21,13 +22,15 @@ xgm vdd 0 cap out ota ibn_gm np_gm
 vota ota 0 0.6
 
 .control
-save out feedback cap i(vdd) i(vprobe)
+save out feedback cap i(vdd) i(vdd_b1) i(vprobe)
 
 * operating point
 op
-let supply_na = -i(vdd)*1e9
+let supply_na = -(i(vdd) + i(vdd_b1))*1e9
+let b1_na = -i(vdd_b1)*1e9
 let offset_mv = (v(out) - v(cap))*1e3
 echo "supply_na = $&supply_na"
+echo "b1_na = $&b1_na"
 echo "offset_mv = $&offset_mv"
 
 * voltage injection
