@@ -12,11 +12,7 @@ GENERATOR := build/rtl/np_dutygen.vvp
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/np_*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-<<<<<<< HEAD
-.PHONY: all netlists rtl step test pytest signoff crossings clean
-=======
-.PHONY: all netlists rtl layout step test pytest signoff clean
->>>>>>> helper-buf
+.PHONY: all netlists rtl layout step test pytest signoff crossings clean
 
 all: netlists rtl
 
