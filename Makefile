@@ -34,6 +34,9 @@ $(GENERATOR): rtl/np_dutygen.sv rtl/np_dutygen_cosim.v
 # Draw each laid-out cell in Magic, GDS and .mag into build/layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
+# The core places the other cells' built layouts
+build/layout/np_core.gds: $(filter-out build/layout/np_core.gds,$(LAYOUT_CELLS:%=build/layout/%.gds))
+
 build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
