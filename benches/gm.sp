@@ -30,13 +30,15 @@ let idd = (i(vsupply) + i(vbias)) * 1e9
 echo "idd_na = $&idd"
 
 * sweep and slope
+* The slope is a central difference over 4 mV, because the solver's 0.2 pA of scatter in the
+* output current reads as several percent of gm from one point to the next.
 dc vdiff -60m 60m 0.5m
 let iout = i(vhold)
-let slope = deriv(iout)
+let slope = (iout[8,240] - iout[0,232]) / 4m
 let middle = 120
-let gm0 = slope[middle]
+let gm0 = slope[middle - 4]
 let gm0_ns = gm0 * 1e9
-let dev_pct = 100 * vecmax(abs(slope[20,220] / gm0 - 1))
+let dev_pct = 100 * vecmax(abs(slope[16,216] / gm0 - 1))
 let vos_mv = -1000 * iout[middle] / gm0
 echo "gm0_ns = $&gm0_ns"
 echo "dev_pct = $&dev_pct"

@@ -18,16 +18,16 @@ vhold out 0 0.6
 xgm vdd 0 inp inn out ibn_gm np_gm
 
 .control
-* slope at zero input, one temperature at a time
+* slope at zero input over 8 mV, one temperature at a time
 option temp=0
-dc vdiff -2m 2m 1m
-let gm_ns = (i(vhold)[3] - i(vhold)[1]) / 2m * 1e9
+dc vdiff -4m 4m 4m
+let gm_ns = (i(vhold)[2] - i(vhold)[0]) / 8m * 1e9
 option temp=27
-dc vdiff -2m 2m 1m
-let gm_ns = (i(vhold)[3] - i(vhold)[1]) / 2m * 1e9
+dc vdiff -4m 4m 4m
+let gm_ns = (i(vhold)[2] - i(vhold)[0]) / 8m * 1e9
 option temp=70
-dc vdiff -2m 2m 1m
-let gm_ns = (i(vhold)[3] - i(vhold)[1]) / 2m * 1e9
+dc vdiff -4m 4m 4m
+let gm_ns = (i(vhold)[2] - i(vhold)[0]) / 8m * 1e9
 
 * spread against 27 C
 let gm0_0c_ns = dc1.gm_ns

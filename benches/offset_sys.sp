@@ -1,0 +1,45 @@
+input-to-output offset of the running filter without mismatch
+* nominal devices: the systematic part of the offset
+
+* generator, out of reset after 1 us
+* Outputs reach the analog side 10 us after the Verilog time (see the step bench).
+vrst rst_n_a 0 pwl(0 0 1u 0 1.002u {dvdd})
+.model generator d_cosim simulation="ivlng" delay=10u sim_args=["$ROOT/build/rtl/np_dutygen.vvp" "+period=1000" "+duty=100"]
+.include generator.inc
+
+* supplies
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* input at the acceptance common mode through the source resistance
+vsrc src 0 0.6
+rsrc src in 100k
+
+* filter and load
+xip vdd 0 dvdd in out phi_n phib nonius_pole
+cload out 0 2p
+
+.include $ROOT/netlist/nonius_pole.spice
+.include $ROOT/netlist/np_core.spice
+
+.control
+save v(out) v(src) v(xip.phi) v(xip.phi_n_gate) v(xip.phib_gate) v(xip.phib_n)
+tran 5u 7m 0 5u
+
+* gate voltages at the operating point (track)
+let op_phi = v(xip.phi)[0]
+echo "op_phi = $&op_phi"
+let op_phi_n = v(xip.phi_n_gate)[0]
+echo "op_phi_n = $&op_phi_n"
+let op_phib = v(xip.phib_gate)[0]
+echo "op_phib = $&op_phib"
+let op_phib_n = v(xip.phib_n)[0]
+echo "op_phib_n = $&op_phib_n"
+let track_offset_mv = (v(out)[0] - v(src)[0]) * 1e3
+echo "track_offset_mv = $&track_offset_mv"
+
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat v(out) v(src)
+.endc
+.end
