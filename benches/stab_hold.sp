@@ -81,6 +81,9 @@ echo "track_phi = $&v(phi)"
 echo "track_phi_n = $&v(phi_n)"
 echo "track_phib = $&v(phib)"
 echo "track_phib_n = $&v(phib_n)"
+* a collapsed reference shows here
+let b2_track_na = -i(vdd_b2)*1e9
+echo "b2_track_na = $&b2_track_na"
 
 ac dec 20 0.1 1g
 let forward = -v(hold)/v(feedback)
