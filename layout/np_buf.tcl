@@ -2,15 +2,15 @@
 source [file join [file dirname [info script]] devices.tcl]
 np::begin np_buf
 
-# bias diode and tail: D T T D, one gate net, spines both sides
-set b [np::stack 0 0 16 1 0.13 -strips 4 -spine both]
+# bias diode and tail: D T T D, eight 0.5u/0.13u a string, one gate net, spines both sides
+set b [np::stack 0 0 8 0.5 0.13 -strips 4 -spine both]
 lassign [dict get $b xs] d1 t1 t2 d2
 set bh [dict get $b ytop]
-np::dummy [expr {[dict get $b xl] - 1.07}] 0 1 $bh nmos
-np::dummy [expr {[dict get $b xr] + 0.07}] 0 1 $bh nmos
+np::dummy [expr {[dict get $b xl] - 0.57}] 0 0.5 $bh nmos
+np::dummy [expr {[dict get $b xr] + 0.07}] 0 0.5 $bh nmos
 
 # substrate tap under the array, its metal the VSS rail
-np::tap ptap -1.6 -0.71 [expr {[dict get $b xr] + 1.12}] -0.21
+np::tap ptap [expr {[dict get $b xl] - 0.62}] -0.71 [expr {[dict get $b xr] + 0.62}] -0.21
 
 # ibn: diode tops and both spines on metal2
 set yi [expr {$bh + 0.14}]
@@ -26,9 +26,10 @@ np::wire metal2 [lindex $gl 0] $yi [lindex $gr 0] $yi 0.38
 
 # input pair A B B A (A: inp, drain mirror; B: inn, drain out), eight 0.5u/0.13u each;
 # the B spines meet in the middle, so that both sides share one centroid
-set yp 6.45
-set ya 7.2
-set yb 8.7
+set yt [expr {$bh + 0.64}]
+set yp [expr {$bh + 0.99}]
+set ya [expr {$yp + 0.75}]
+set yb [expr {$yp + 2.25}]
 set a1 [np::stack 0.6 $yp 8 0.5 0.13 -spine left -gatey $ya]
 set b1 [np::stack 1.64 $yp 8 0.5 0.13 -spine right -gatey $yb]
 set b2 [np::stack 2.8 $yp 8 0.5 0.13 -spine left -gatey $yb]
@@ -42,7 +43,6 @@ set xb2 [lindex [dict get $b2 xs] 0]
 set xa2 [lindex [dict get $a2 xs] 0]
 
 # tail: tail strips' tops up to a bar under the pair
-set yt 6.1
 np::wire metal1 $t1 [dict get $b top] $t1 $yt 0.36
 np::wire metal1 $t2 [dict get $b top] $t2 $yt 0.36
 np::wire metal1 $xa1 $yt $xa2 $yt 0.3
@@ -59,7 +59,7 @@ np::via1 $xinn $yinn
 np::via2 $xinn $yinn
 
 # mirror, 0.5u/4u a side twice, over the pair's columns: A B B A, gates on mirror
-set yq 10.05
+set yq [expr {[dict get $a1 ytop] + 0.62}]
 set offs [list [expr {$xa1 - 0.25}] [expr {$xb1 - 0.25}] [expr {$xb2 - 0.25}] [expr {$xa2 - 0.25}]]
 set m [np::stack 0 $yq 1 0.5 4 -type pmos -offsets $offs -spine both -stub 0.35]
 set mh [expr {[dict get $m ytop] - $yq}]
@@ -67,8 +67,8 @@ np::dummy [expr {[dict get $m xl] - 0.57}] $yq 0.5 $mh pmos
 np::dummy [expr {[dict get $m xr] + 0.07}] $yq 0.5 $mh pmos
 
 # drains straight down onto the pair's drains; mirror and out tracks on metal2
-set ym 9.45
-set yo 10.05
+set ym [expr {[dict get $a1 ytop] + 0.02}]
+set yo [expr {$ym + 0.6}]
 foreach xc [list $xa1 $xb1 $xb2 $xa2] {
     np::wire metal1 $xc [dict get $a1 top] $xc [dict get $m bot] 0.36
 }
@@ -93,7 +93,7 @@ np::nwell [expr {$xl - 0.31}] [expr {$yq - 0.31}] [expr {$xr + 0.31}] [expr {$yn
 
 # ports in the schematic's order
 np::pin VDD metal1 [expr {($xl + $xr)/2}] [expr {$yn + 0.5}]
-np::pin VSS metal1 0 -0.46
+np::pin VSS metal1 $d1 -0.46
 np::pin inp metal3 [expr {($xa1 + $xa2)/2}] $ya
 np::pin inn metal3 $xinn $yinn
 np::pin out metal2 [expr {($xb1 + $xb2)/2}] $yo

@@ -2,16 +2,17 @@
 source [file join [file dirname [info script]] devices.tcl]
 np::begin np_hold
 
-# bias diode, tail and sink, one gate net: S S S D T S S T D S S S shares one centroid
-set b [np::stack 0 0 16 1 0.13 -strips 12 -spine both]
+# bias diode, tail and sink, twelve 0.75u/0.13u a string, one gate net:
+# S S S D T S S T D S S S shares one centroid
+set b [np::stack 0 0 12 0.75 0.13 -strips 12 -spine both]
 set xs [dict get $b xs]
 set bh [dict get $b ytop]
-np::dummy [expr {[dict get $b xl] - 1.07}] 0 1 $bh nmos
-np::dummy [expr {[dict get $b xr] + 0.07}] 0 1 $bh nmos
+np::dummy [expr {[dict get $b xl] - 0.82}] 0 0.75 $bh nmos
+np::dummy [expr {[dict get $b xr] + 0.07}] 0 0.75 $bh nmos
 set role {s s s d t s s t d s s s}
 
 # substrate tap under the array, its metal the VSS rail
-np::tap ptap -1.6 -0.71 [expr {[dict get $b xr] + 1.12}] -0.21
+np::tap ptap [expr {[dict get $b xl] - 0.87}] -0.71 [expr {[dict get $b xr] + 0.87}] -0.21
 
 # ibn on metal2: diode tops and both spines
 set yi [expr {$bh + 0.14}]
@@ -23,8 +24,8 @@ foreach g [dict get $b gate] {
 np::wire metal2 [lindex [lindex [dict get $b gate] 0] 0] $yi [lindex [lindex [dict get $b gate] 1] 0] $yi 0.38
 
 # out on metal2 from the sink tops, tail on metal1 from the tail tops
-set yo 6.2
-set yt 6.75
+set yo [expr {$yi + 0.6}]
+set yt [expr {$yo + 0.55}]
 foreach x $xs r $role {
     switch $r {
         d { np::via1 $x $yi }
@@ -35,10 +36,10 @@ foreach x $xs r $role {
 
 # input pair A B B A, 2u/4u units (A: inn, drain mirror; B: inp, drain stage), centred on the
 # bias array; the B spines meet in the middle
-set x0 2.3
-set yp 7.1
-set ya 8.2
-set yb 10.6
+set x0 [expr {([lindex $xs 0] + [lindex $xs end])/2 - 4.87}]
+set yp [expr {$yt + 0.35}]
+set ya [expr {$yp + 1.1}]
+set yb [expr {$yp + 3.5}]
 set a1 [np::stack $x0 $yp 1 2 4 -spine left -gatey $ya]
 set b1 [np::stack [expr {$x0 + 2.54}] $yp 1 2 4 -spine right -gatey $yb]
 set b2 [np::stack [expr {$x0 + 5.2}] $yp 1 2 4 -spine left -gatey $yb]
@@ -61,7 +62,7 @@ lassign [lindex [dict get $b1 gate] 0] xinp yinp
 np::vstack $xinp $yinp 1 3
 
 # mirror, 1u/2u units over the pair's columns, gates on mirror
-set yq 12.4
+set yq [expr {[dict get $a1 ytop] + 0.62}]
 set offs {}
 foreach c $cols { lappend offs [expr {$c - 0.5}] }
 set m [np::stack 0 $yq 1 1 2 -type pmos -offsets $offs -spine both -stub 0.35]
@@ -70,8 +71,8 @@ np::dummy [expr {[dict get $m xl] - 1.07}] $yq 1 $mh pmos
 np::dummy [expr {[dict get $m xr] + 0.07}] $yq 1 $mh pmos
 
 # drains straight down onto the pair's drains; mirror and stage tracks on metal2
-set ym 12.1
-set ys 12.7
+set ym [expr {[dict get $a1 ytop] + 0.32}]
+set ys [expr {$ym + 0.6}]
 foreach c $cols { np::wire metal1 $c [dict get $a1 top] $c [dict get $m bot] 0.86 }
 np::via1 $xa1 $ym
 np::via1 $xa2 $ym
@@ -120,7 +121,7 @@ np::nwell [expr {$x1 - 0.31}] [expr {$yq - 0.31}] [expr {$x2 + 0.31}] [expr {$yn
 
 # ports in the schematic's order
 np::pin VDD metal1 [expr {($x1 + $x2)/2}] [expr {$yn + 0.5}]
-np::pin VSS metal1 0 -0.46
+np::pin VSS metal1 [lindex $xs 0] -0.46
 np::pin inp metal3 $xinp $yinp
 np::pin inn metal3 [expr {($xa1 + $xa2)/2}] $ya
 np::pin out metal2 [expr {$xd - 1}] $yo
