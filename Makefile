@@ -9,8 +9,10 @@ CONFIG := signoff/nonius_pole.toml
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/np_*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 GENERATOR := build/rtl/np_dutygen.vvp
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/np_*.tcl)))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl step test pytest signoff crossings clean
+.PHONY: all netlists rtl layout step test pytest signoff crossings clean
 
 all: netlists rtl
 
@@ -28,6 +30,14 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 $(GENERATOR): rtl/np_dutygen.sv rtl/np_dutygen_cosim.v
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# Draw each laid-out cell in Magic, GDS and .mag into build/layout
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # Step response at typical, the filter's main figure
 step: all
