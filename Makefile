@@ -34,7 +34,7 @@ $(GENERATOR): rtl/np_dutygen.sv rtl/np_dutygen_cosim.v
 # Draw each laid-out cell in Magic, GDS and .mag into build/layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/devices.tcl
+build/layout/%.gds: layout/%.tcl $(filter-out layout/np_%.tcl,$(wildcard layout/*.tcl))
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }

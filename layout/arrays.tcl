@@ -1,0 +1,191 @@
+# Rows of matched unit stacks and their wiring (Magic, IHP SG13G2)
+#
+# Builds on devices.tcl. A row is a line of identical series stacks, one a pattern entry, each
+# with its own poly spine on the left; entry D is a dummy with its gate and both ends tied.
+
+source [file join [file dirname [info script]] devices.tcl]
+
+namespace eval np {
+    # vias waiting for np::vias, which merges neighbours on one bus
+    variable pending {}
+}
+
+# Via1 or via2 at (x,y), drawn later by np::vias
+proc np::v {kind x y} {
+    variable pending
+    lappend pending [list $kind [snap $x] [snap $y]]
+}
+
+# Draw the pending vias. Pads closer than a metal space on one bus are joined, and cuts
+# closer than a cut space share one cut.
+proc np::vias {} {
+    variable pending
+    set pads {via1 {metal1 0.31 metal2 0.38} via2 {metal2 0.38 metal3 0.38}}
+    set byx [lsort -index 1 -real $pending]
+    # cuts
+    set cuts {}
+    foreach p $byx {
+        lassign $p kind x y
+        if {[dict exists $cuts $kind,$y] && $x - [dict get $cuts $kind,$y] < 0.45} { continue }
+        dict set cuts $kind,$y $x
+        set h 0.1
+        rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    # pads, joined to the last pad on the same layer and height
+    set last {}
+    foreach p $byx {
+        lassign $p kind x y
+        foreach {layer a} [dict get $pads $kind] {
+            set a2 [expr {$a/2}]
+            set x1 [expr {$x - $a2}]
+            if {[dict exists $last $layer,$y] && $x - [dict get $last $layer,$y] < 0.6} {
+                set x1 [dict get $last $layer,$y]
+            }
+            rect $layer $x1 [expr {$y - $a2}] [expr {$x + $a2}] [expr {$y + $a2}]
+            dict set last $layer,$y $x
+        }
+    }
+    set pending {}
+}
+
+# Outline of one unit stack: strip widths, heights and the unit pitch in a row
+proc np::unit {n w l} {
+    variable cnt
+    variable cnt_enc
+    variable cnt_gate
+    variable poly_sp
+    variable endcap
+    set wc [expr {max($w, $cnt + 2*$cnt_enc)}]
+    set cg [expr {$wc > $w ? 2*$cnt_enc : $cnt_gate}]
+    set ends [expr {$cnt_enc + $cnt + $cg}]
+    set h [expr {2*$ends + $n*$l + ($n - 1)*$poly_sp}]
+    # spine 0.3, end caps, poly space to the next unit
+    set pitch [expr {$w + 2*$endcap + 0.3 + $poly_sp}]
+    # from the left poly edge to the left edge of the strip's ends
+    set x0 [expr {2*$endcap/1.0 + 0.3 - $endcap - ($wc - $w)/2.0}]
+    return [dict create wc $wc ends $ends h $h pitch $pitch x0 $x0 \
+        gmid [expr {$ends + ($n*$l + ($n - 1)*$poly_sp)/2.0}]]
+}
+
+# Common-centroid pattern: half of it interleaved from the outside in, then mirrored.
+# counts is a list of group and count (every count even).
+proc np::mirrored {counts} {
+    set left {}
+    set more 1
+    while {$more} {
+        set more 0
+        foreach {g k} $counts {
+            set have [llength [lsearch -all -exact $left $g]]
+            if {$have < $k/2} {
+                lappend left $g
+                set more 1
+            }
+        }
+    }
+    return [concat $left [lreverse $left]]
+}
+
+# A row of stacks from x (left poly edge) at y (bottom of the strips), one for each entry of
+# pattern, with a dummy D at each end, the same strip under one long gate. gatey maps each group to the height of its gate contact
+# (default the middle). Returns a list of dicts: grp, xc (strip centre), bot, top (stub ends),
+# gx, gy (gate contact), xl, xr (poly extent).
+proc np::row {x y pattern n w l args} {
+    set o [dict merge {-type nmos -gatey {}} $args]
+    set u [unit $n $w $l]
+    set pitch [dict get $u pitch]
+    set units {}
+    set i 0
+    foreach g [concat D $pattern D] {
+        set xu [expr {$x + $i*$pitch + [dict get $u x0]}]
+        set gy mid
+        if {[dict exists [dict get $o -gatey] $g]} { set gy [dict get [dict get $o -gatey] $g] }
+        if {$g eq "D"} {
+            # one gate over the whole stack, so that the dummy is a single shorted device
+            set s [stack $xu $y 1 $w [expr {$n*$l + ($n - 1)*0.18}] -type [dict get $o -type] -spine left]
+        } else {
+            set s [stack $xu $y $n $w $l -type [dict get $o -type] -spine left -gatey $gy]
+        }
+        set xc [lindex [dict get $s xs] 0]
+        lassign [dict get $s gate] gx gy
+        set d [dict create grp $g xc $xc bot [dict get $s bot] top [dict get $s top] gx $gx gy $gy \
+            xl [dict get $s xl] xr [dict get $s xr]]
+        if {$g eq "D"} {
+            # gate and both ends tied along the spine
+            wire metal1 $gx [dict get $s bot] $gx [dict get $s top] 0.2
+            wire metal1 $gx [expr {[dict get $s bot] + 0.1}] $xc [expr {[dict get $s bot] + 0.1}] 0.2
+            wire metal1 $gx [expr {[dict get $s top] - 0.1}] $xc [expr {[dict get $s top] - 0.1}] 0.2
+        }
+        lappend units $d
+        incr i
+    }
+    return $units
+}
+
+# Units of a row in the given groups
+proc np::pick {units groups} {
+    set r {}
+    foreach d $units {
+        if {[dict get $d grp] in $groups} { lappend r $d }
+    }
+    return $r
+}
+
+# Width of a row of k entries plus its two dummies
+proc np::rowwidth {k n w l} {
+    return [expr {($k + 2)*[dict get [unit $n $w $l] pitch] - 0.18}]
+}
+
+# Stub end at (x,y1) down or up to a metal2 bus at y2: metal1, then via1
+proc np::drop1 {x y1 y2} {
+    rect metal1 [expr {$x - 0.08}] [expr {min($y1,$y2)}] [expr {$x + 0.08}] [expr {max($y1,$y2)}]
+    v via1 $x $y2
+}
+
+# Stub end at (x,y1) to a metal2 bus at y2 in metal3, over other metal2
+proc np::drop3 {x y1 y2} {
+    v via1 $x $y1
+    v via2 $x $y1
+    wire metal3 $x $y1 $x $y2 0.2
+    v via2 $x $y2
+}
+
+# metal2 at (x,y1) to metal2 at (x,y2) through metal3
+proc np::jog {x y1 y2} {
+    v via2 $x $y1
+    wire metal3 $x $y1 $x $y2 0.2
+    v via2 $x $y2
+}
+
+# Stub end at (x,y1) to a metal1 rail at y2
+proc np::tie {x y1 y2} {
+    rect metal1 [expr {$x - 0.08}] [expr {min($y1,$y2)}] [expr {$x + 0.08}] [expr {max($y1,$y2)}]
+}
+
+# Horizontal bus
+proc np::hbus {layer y x1 x2 {w 0.2}} {
+    wire $layer $x1 $y $x2 $y $w
+}
+
+# Gate contacts of units onto a metal2 gate bus at their contact height
+proc np::gates {units} {
+    foreach d $units {
+        v via1 [dict get $d gx] [dict get $d gy]
+    }
+}
+
+# x extent of a list of units' strips and gate contacts
+proc np::span {units} {
+    set xs {}
+    foreach d $units { lappend xs [dict get $d xc] [dict get $d gx] }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# Strip centre of the unit nearest to x
+proc np::nearest {units x} {
+    set best {}
+    foreach d $units {
+        set xc [dict get $d xc]
+        if {$best eq {} || abs($xc - $x) < abs($best - $x)} { set best $xc }
+    }
+    return $best
+}
