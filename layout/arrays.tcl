@@ -106,7 +106,7 @@ proc np::row {x y pattern n w l args} {
             set s [stack $xu $y $n $w $l -type [dict get $o -type] -spine left -gatey $gy]
         }
         set xc [lindex [dict get $s xs] 0]
-        lassign [dict get $s gate] gx gy
+        lassign [lindex [dict get $s gate] 0] gx gy
         set d [dict create grp $g xc $xc bot [dict get $s bot] top [dict get $s top] gx $gx gy $gy \
             xl [dict get $s xl] xr [dict get $s xr]]
         if {$g eq "D"} {

@@ -40,11 +40,30 @@ proc np::via1 {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc np::via2 {x y} {
+# via2 to via4 between metal n and n+1, with square pads
+proc np::via {n x y} {
     variable m2pad
-    rect metal2 [expr {$x - $m2pad/2}] [expr {$y - $m2pad/2}] [expr {$x + $m2pad/2}] [expr {$y + $m2pad/2}]
-    rect metal3 [expr {$x - $m2pad/2}] [expr {$y - $m2pad/2}] [expr {$x + $m2pad/2}] [expr {$y + $m2pad/2}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    set h [expr {$m2pad/2}]
+    rect metal$n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect metal[expr {$n + 1}] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc np::via2 {x y} { via 2 $x $y }
+
+# stacked vias from metal `from` up to metal `to` (at most 6: TopVia1 onto TopMetal1)
+proc np::vstack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} {
+        if {$n == 1} {
+            via1 $x $y
+        } elseif {$n < 5} {
+            via $n $x $y
+        } else {
+            # TopVia1: 0.42 cut in 0.1 of metal5, TopMetal1 pad of its minimum width
+            rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+            rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+            rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        }
+    }
 }
 
 # poly contact with its poly pad and a narrow, tall metal1 pad, centred on (x,y)
@@ -54,27 +73,35 @@ proc np::pcont {x y} {
     rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
-# Series stack: `strips` vertical strips of width w side by side, each crossed by the same n
-# gates of length l, contacts only at the two ends of each strip. The gates join a poly spine
-# at the left or right (or none) with one poly contact at its middle. Lower left corner of the
-# first strip at (x,y). Returns a dict: strip pitch, the x centres of the strips, the y of the
-# bottom and top metal1 stub ends, the gate contact, the outline.
+# Series stack: vertical strips of width w, each crossed by the same n gates of length l,
+# contacts only at the two ends of each strip. Lower left corner of the first strip at (x,y).
+#   -strips k -gap g   k strips side by side, g apart (or -offsets {x0 x1 ..}: their left edges
+#                      from x, for strips placed to match another row)
+#   -spine left|right|both|none   poly spine joining the gates beside the strips, with a
+#                      poly contact at its middle, or at -gatey Y
+#   -type nmos|pmos -stub s       metal1 stubs out of both ends, s long
+# Returns a dict: xs (x centres of the strips), wc (strip width at the contacts), bot and top
+# (y of the ends of the metal1 stubs), ybot and ytop (diffusion ends), g0 and gt (first gate's
+# bottom, last gate's top), gate (list of {x y} of the poly contacts), xl and xr (poly extent).
 proc np::stack {x y n w l args} {
     variable cnt
     variable cnt_enc
     variable cnt_gate
     variable poly_sp
     variable endcap
-    variable diff_sp
-    set o [dict merge {-type nmos -strips 1 -gap 0.21 -spine left -stub 0.3 -gatey mid} $args]
+    set o [dict merge {-type nmos -strips 1 -gap 0.21 -offsets {} -spine left -stub 0.3 -gatey mid} $args]
     set type [dict get $o -type]
     set diff [expr {$type eq "nmos" ? "ndiff" : "pdiff"}]
     set diffc [expr {$type eq "nmos" ? "ndiffc" : "pdiffc"}]
-    set k [dict get $o -strips]
     set stub [dict get $o -stub]
     # a narrow strip widens to hold its contacts
     set wc [expr {max($w, $cnt + 2*$cnt_enc)}]
-    set pitch [expr {$wc + [dict get $o -gap]}]
+    set offs [dict get $o -offsets]
+    if {$offs eq {}} {
+        for {set i 0} {$i < [dict get $o -strips]} {incr i} {
+            lappend offs [expr {$i*($wc + [dict get $o -gap])}]
+        }
+    }
     # a widened end keeps 0.07 um of diffusion round its contact and 0.07 um from the gate
     set cg [expr {$wc > $w ? 2*$cnt_enc : $cnt_gate}]
     set ends [expr {$cnt_enc + $cnt + $cg}]
@@ -82,13 +109,13 @@ proc np::stack {x y n w l args} {
     set gt [expr {$g0 + $n*$l + ($n - 1)*$poly_sp}]
     set ytop [expr {$gt + $ends}]
     set xs {}
-    for {set i 0} {$i < $k} {incr i} {
-        set xc [expr {$x + $wc/2.0 + $i*$pitch}]
+    foreach off $offs {
+        set xc [expr {$x + $off + $wc/2.0}]
         lappend xs $xc
         # strip, widened ends, contacts, metal1 stubs
         rect $diff [expr {$xc - $w/2.0}] $y [expr {$xc + $w/2.0}] $ytop
-        rect $diff [expr {$xc - $wc/2.0}] $y [expr {$xc + $wc/2.0}] [expr {$g0 - $cnt_enc}]
-        rect $diff [expr {$xc - $wc/2.0}] [expr {$gt + $cnt_enc}] [expr {$xc + $wc/2.0}] $ytop
+        rect $diff [expr {$xc - $wc/2.0}] $y [expr {$xc + $wc/2.0}] [expr {$g0 - $cg + $cnt_enc}]
+        rect $diff [expr {$xc - $wc/2.0}] [expr {$gt + $cg - $cnt_enc}] [expr {$xc + $wc/2.0}] $ytop
         set cx1 [expr {$xc - $wc/2.0 + $cnt_enc}]
         set cx2 [expr {$xc + $wc/2.0 - $cnt_enc}]
         rect $diffc $cx1 [expr {$y + $cnt_enc}] $cx2 [expr {$y + $cnt_enc + $cnt}]
@@ -97,40 +124,34 @@ proc np::stack {x y n w l args} {
         rect metal1 $cx1 [expr {$ytop - $cnt_enc - $cnt - 0.05}] $cx2 [expr {$ytop - $cnt_enc + $stub}]
     }
     # gates across every strip
-    set xl [expr {$x + ($wc - $w)/2.0 - $endcap}]
+    set xl [expr {[lindex $xs 0] - $w/2.0 - $endcap}]
     set xr [expr {[lindex $xs end] + $w/2.0 + $endcap}]
     set spine [dict get $o -spine]
-    if {$spine eq "left"} { set xl [expr {$xl - 0.3}] }
-    if {$spine eq "right"} { set xr [expr {$xr + 0.3}] }
+    if {$spine in {left both}} { set xl [expr {$xl - 0.3}] }
+    if {$spine in {right both}} { set xr [expr {$xr + 0.3}] }
     for {set i 0} {$i < $n} {incr i} {
         set gy [expr {$g0 + $i*($l + $poly_sp)}]
         rect poly $xl $gy $xr [expr {$gy + $l}]
     }
+    set gy [expr {[dict get $o -gatey] eq "mid" ? ($g0 + $gt)/2.0 : [dict get $o -gatey]}]
+    set sxs {}
+    if {$spine in {left both}} { lappend sxs [expr {$xl + 0.15}] }
+    if {$spine in {right both}} { lappend sxs [expr {$xr - 0.15}] }
     set gate {}
-    if {$spine ne "none"} {
-        set sx [expr {$spine eq "left" ? $xl + 0.15 : $xr - 0.15}]
-        set gy [expr {[dict get $o -gatey] eq "mid" ? ($g0 + $gt)/2.0 : [dict get $o -gatey]}]
+    foreach sx $sxs {
         rect poly [expr {$sx - 0.15}] [expr {min($g0, $gy - 0.15)}] [expr {$sx + 0.15}] [expr {max($gt, $gy + 0.15)}]
         pcont $sx $gy
-        set gate [list $sx $gy]
+        lappend gate [list $sx $gy]
     }
-    return [dict create pitch $pitch xs $xs wc $wc bot [expr {$y + $cnt_enc - $stub}] \
+    return [dict create xs $xs wc $wc bot [expr {$y + $cnt_enc - $stub}] \
         top [expr {$ytop - $cnt_enc + $stub}] ybot $y ytop $ytop g0 $g0 gt $gt gate $gate \
         xl $xl xr $xr]
 }
 
-# Diffusion dummy: a bare strip beside a stack, contacted at both ends
+# Diffusion dummy: a bare strip at the end of a matched row, keeping the outer strips'
+# surroundings like the inner ones'
 proc np::dummy {x y w h type} {
-    variable cnt_enc
-    variable cnt
-    set diff [expr {$type eq "nmos" ? "ndiff" : "pdiff"}]
-    set diffc [expr {$type eq "nmos" ? "ndiffc" : "pdiffc"}]
-    set wc [expr {max($w, $cnt + 2*$cnt_enc)}]
-    rect $diff $x $y [expr {$x + $wc}] [expr {$y + $h}]
-    foreach yc [list [expr {$y + $cnt_enc}] [expr {$y + $h - $cnt_enc - $cnt}]] {
-        rect $diffc [expr {$x + $cnt_enc}] $yc [expr {$x + $wc - $cnt_enc}] [expr {$yc + $cnt}]
-        rect metal1 [expr {$x + $cnt_enc}] [expr {$yc - 0.05}] [expr {$x + $wc - $cnt_enc}] [expr {$yc + $cnt + 0.05}]
-    }
+    rect [expr {$type eq "nmos" ? "ndiff" : "pdiff"}] $x $y [expr {$x + $w}] [expr {$y + $h}]
 }
 
 # Substrate (ptap) or well (ntap) tap, a contacted bar from (x1,y1) to (x2,y2)
@@ -148,14 +169,13 @@ proc np::nwell {x1 y1 x2 y2} {
     rect nwell $x1 $y1 $x2 $y2
 }
 
-# MIM capacitor from the kit's generator, placed with its lower left corner at (x,y)
-proc np::mim {name x y w l} {
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    magic::gencell sg13g2::cap_cmim $name w $w l $l
-    select cell $name
-    set bb [box values]
-    move [expr {[snap $x] - [lindex $bb 0]*0.005}]um [expr {[snap $y] - [lindex $bb 1]*0.005}]um
-    select clear
+# MIM capacitor, cap_cmim w x l with its lower left corner at (x,y): metal5 bottom plate 0.6
+# round it (plus `grow` more on the left for via4, which must keep 0.81 from the MIM), top
+# plate contact 0.2 inside it, on TopMetal1
+proc np::mim {x y w l {grow 0}} {
+    rect metal5 [expr {$x - 0.6 - $grow}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
 }
 
 # Port label on metal at (x,y); ports are numbered in the order they are made

@@ -23,8 +23,8 @@ np::nwell 0.61 -0.41 3.16 [expr {$ytop + 0.41}]
 # ports in the schematic's order
 np::pin a metal1 [expr {($xn + $xp)/2}] $ya
 np::pin b metal1 [expr {($xn + $xp)/2}] $yb
-np::pin en metal1 {*}[dict get $n gate]
-np::pin en_n metal1 {*}[dict get $p gate]
+np::pin en metal1 {*}[lindex [dict get $n gate] 0]
+np::pin en_n metal1 {*}[lindex [dict get $p gate] 0]
 np::pin VDD metal1 2.35 [expr {$ytop/2}]
 np::pin VSS metal1 -1.05 [expr {$ytop/2}]
 
