@@ -13,8 +13,9 @@ set nn 4;  set nw 1.0;  set nl 10;  set nk 2      ;# NMOS mirror on out
 set half {Ap Bn Ap Bn An Bp Bn Ap Bn Ap Bn Ap}
 set dpat [concat $half [lreverse $half]]
 set tpat [np::mirrored [list a $tk b $tk i $tk]]
-set ppat [np::mirrored [list Lo $pk L $pk R $pk Ro $pk]]
-set npat [np::mirrored [list No $nk Nd $nk]]
+# out's devices at the middle of each mirror row keep its wire short
+set ppat [np::mirrored [list L $pk R $pk Lo $pk Ro $pk]]
+set npat [np::mirrored [list Nd $nk No $nk]]
 
 # geometry
 set bp 0.65                                       ;# bus pitch
@@ -46,7 +47,7 @@ set d1 [expr {$yd + [dict get $du h] + 0.23}]
 set y_r [expr {$d1 + 0.6}]
 set y_l [expr {$y_r + $bp}]
 set y_nd [expr {$y_l + $bp}]
-set y_out [expr {$y_nd + $bp + 0.15}]
+set y_out [expr {$y_nd + $bp + 0.5}]
 set yp [expr {$y_out + 0.5 + 0.23}]
 set hp [expr {max([dict get $pu h], [dict get $nu h])}]
 set ytop [expr {$yp + $hp + 1.91}]
