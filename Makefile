@@ -12,7 +12,7 @@ GENERATOR := build/rtl/np_dutygen.vvp
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/np_*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl layout step test pytest signoff crossings clean
+.PHONY: all netlists rtl layout layout-plot step test pytest signoff crossings clean
 
 all: netlists rtl
 
@@ -38,6 +38,12 @@ build/layout/%.gds: layout/%.tcl $(filter-out layout/np_%.tcl,$(wildcard layout/
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# Layout plot of the transconductor for the documentation, by KLayout
+layout-plot: doc/np_gm_layout.png
+
+doc/np_gm_layout.png: build/layout/np_gm.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@ --width 600 --height 1000
 
 # Step response at typical, the filter's main figure
 step: all

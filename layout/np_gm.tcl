@@ -28,23 +28,26 @@ set wt [np::rowwidth [llength $tpat] $tn $tw $tl]
 set wp [np::rowwidth [llength $ppat] $pn $pw $pl]
 set wn [np::rowwidth [llength $npat] $nn $nw $nl]
 
+# bottom row: ptap bar, doublet, ptap bar, tails, ptap bar
+set xd 1.0
+set xm [expr {$xd + $wd + 0.5}]
+set xt [expr {$xm + 1.0}]
+set xi [expr {$xt + $wt + 0.35}]
 # top row: ntap, PMOS, ntap, NMOS mirror, ptap
 set xp 1.5
 set xntr [expr {$xp + $wp + 0.8}]
 set xn [expr {$xntr + 1.0 + 1.1}]
-set wcell [expr {max($xn + $wn + 0.6, $wd + 2.0) + 0.4}]
-set xd [expr {($wcell - $wd)/2.0}]
-set xt [expr {($wcell - $wt)/2.0}]
+set xgn [expr {$xn + $wn + 0.3}]
+set wcell [expr {max($xi, $xgn) + 0.95}]
 
-# rows from the bottom: ptap rail, tails, tail buses, doublet, mirror buses, top row
-set yt 1.0
-set t1 [expr {$yt + [dict get $tu h] + 0.23}]
-set y_ibn [expr {$t1 + 0.6}]
+# from the bottom: ptap rail, tail buses, doublet and tails, mirror buses, mirrors
+set y_ibn 1.0
 set y_tb [expr {$y_ibn + $bp}]
 set y_ta [expr {$y_tb + $bp}]
-set yd [expr {$y_ta + 0.5 + 0.23}]
-set d1 [expr {$yd + [dict get $du h] + 0.23}]
-set y_r [expr {$d1 + 0.6}]
+set yb [expr {$y_ta + 0.5 + 0.23}]
+set d1 [expr {$yb + [dict get $du h] + 0.23}]
+set ytb [expr {$yb + [dict get $tu h] + 0.6}]
+set y_r [expr {max($d1, $ytb + 0.4) + 0.6}]
 set y_l [expr {$y_r + $bp}]
 set y_nd [expr {$y_l + $bp}]
 set y_out [expr {$y_nd + $bp + 0.5}]
@@ -53,54 +56,54 @@ set hp [expr {max([dict get $pu h], [dict get $nu h])}]
 set ytop [expr {$yp + $hp + 1.91}]
 
 # gate bus heights
-set dg [expr {$yd + [dict get $du gmid]}]
+set dg [expr {$yb + [dict get $du gmid]}]
 set y_inp [expr {$dg - $bp/2}]
 set y_inn [expr {$dg + $bp/2}]
 set pg [expr {$yp + [dict get $pu gmid]}]
 set y_gl [expr {$pg - $bp/2}]
 set y_gr [expr {$pg + $bp/2}]
 set y_gnd [expr {$yp + [dict get $nu gmid]}]
-set y_gibn [expr {$yt + [dict get $tu gmid]}]
+set y_gibn [expr {$yb + [dict get $tu gmid]}]
 
 # devices
-set T [np::row $xt $yt $tpat $tn $tw $tl -type nmos]
-set D [np::row $xd $yd $dpat $dn $dw $dl -type nmos \
+set T [np::row $xt $yb $tpat $tn $tw $tl -type nmos]
+set D [np::row $xd $yb $dpat $dn $dw $dl -type nmos \
     -gatey [dict create Ap $y_inp Bp $y_inp An $y_inn Bn $y_inn]]
 set P [np::row $xp $yp $ppat $pn $pw $pl -type pmos \
     -gatey [dict create L $y_gl Lo $y_gl R $y_gr Ro $y_gr]]
 set N [np::row $xn $yp $npat $nn $nw $nl -type nmos]
 
-# substrate: bottom rail, side bars, rail over the NMOS mirror
+# substrate: bottom rail, bars beside the doublet and the tails, rails over the tails and the
+# NMOS mirror
 np::tap ptap 0 0 $wcell 0.4
 np::tap ptap 0 0 0.4 $d1
+np::tap ptap $xm 0 [expr {$xm + 0.4}] [expr {$ytb + 0.4}]
+np::tap ptap $xm $ytb $wcell [expr {$ytb + 0.4}]
 np::tap ptap [expr {$wcell - 0.4}] 0 $wcell $ytop
 np::tap ptap [expr {$xn - 0.3}] [expr {$ytop - 0.4}] $wcell $ytop
 
 # PMOS well with its taps on both sides and on top
-set xnw1 0
 set xnw2 [expr {$xntr + 1.0 + 0.31}]
 np::tap ntap 0.31 $yp 1.31 [expr {$ytop - 0.31}]
 np::tap ntap $xntr $yp [expr {$xntr + 1.0}] [expr {$ytop - 0.31}]
 np::tap ntap 0.31 [expr {$ytop - 1.31}] [expr {$xntr + 1.0}] [expr {$ytop - 0.31}]
-np::nwell $xnw1 [expr {$yp - 0.31}] $xnw2 $ytop
+np::nwell 0 [expr {$yp - 0.31}] $xnw2 $ytop
 
-# tails: sources to the rail, drains up to their buses
+# tails: sources up to their rail, drains down to their buses
 foreach d $T {
-    np::tie [dict get $d xc] [dict get $d bot] 0.2
+    np::tie [dict get $d xc] [dict get $d top] [expr {$ytb + 0.2}]
     switch [dict get $d grp] {
-        i { np::drop1 [dict get $d xc] [dict get $d top] $y_ibn }
-        b { np::drop3 [dict get $d xc] [dict get $d top] $y_tb }
-        a { np::drop3 [dict get $d xc] [dict get $d top] $y_ta }
+        i { np::drop1 [dict get $d xc] [dict get $d bot] $y_ibn }
+        a { np::drop1 [dict get $d xc] [dict get $d bot] $y_ta }
+        b { np::drop1 [dict get $d xc] [dict get $d bot] $y_tb }
     }
 }
-np::hbus metal2 $y_gibn 0 [lindex [np::span $T] 1]
 np::gates [np::pick $T {a b i}]
-set xi [expr {[lindex [np::span $T] 1] + 0.6}]
+np::hbus metal2 $y_gibn [lindex [np::span $T] 0] [expr {$wcell - 0.2}]
 np::hbus metal2 $y_ibn [lindex [np::span $T] 0] $xi
-np::hbus metal2 $y_gibn 0 $xi
 np::jog $xi $y_gibn $y_ibn
 
-# doublet: sources down to the tails, drains up to left (M3) and right (M1)
+# doublet: sources down to the tail buses, drains up to left (metal3) and right (metal1)
 foreach d $D {
     set x [dict get $d xc]
     switch [dict get $d grp] {
@@ -113,16 +116,13 @@ foreach d $D {
 np::gates [np::pick $D {Ap An Bp Bn}]
 np::hbus metal2 $y_inp 0 [lindex [np::span $D] 1]
 np::hbus metal2 $y_inn 0 [lindex [np::span $D] 1]
-# tail buses from the tails to the doublet
-set xa1 [tcl::mathfunc::min [lindex [np::span $D] 0] [lindex [np::span $T] 0]]
-set xa2 [tcl::mathfunc::max [lindex [np::span $D] 1] [lindex [np::span $T] 1]]
+set xa1 [lindex [np::span $D] 0]
+set xa2 [lindex [np::span $T] 1]
 np::hbus metal2 $y_ta $xa1 $xa2
 np::hbus metal2 $y_tb $xa1 $xa2
-# dummies to the side bars
-set dl0 [lindex $D 0]
-set dr0 [lindex $D end]
-np::wire metal1 0.2 $dg [dict get $dl0 gx] $dg 0.2
-np::wire metal1 [dict get $dr0 gx] $dg [expr {$wcell - 0.2}] $dg 0.2
+# dummies to the bars beside them
+np::wire metal1 0.2 $dg [dict get [lindex $D 0] gx] $dg 0.2
+np::wire metal1 [dict get [lindex $D end] gx] $dg [expr {$xm + 0.2}] $dg 0.2
 
 # PMOS: sources up to the well tap, drains down; gates to their diodes
 foreach d $P {
@@ -155,7 +155,6 @@ foreach d $N {
     }
 }
 np::gates [np::pick $N {No Nd}]
-set xgn [expr {$xn + $wn + 0.3}]
 np::hbus metal2 $y_gnd [lindex [np::span $N] 0] $xgn
 np::jog $xgn $y_gnd $y_nd
 
@@ -178,7 +177,7 @@ np::pin VSS metal1 [expr {$wcell/2}] 0.2
 np::pin inp metal2 0.3 $y_inp
 np::pin inn metal2 0.3 $y_inn
 np::pin out metal2 $xo2 $y_out
-np::pin ibn metal2 0.3 $y_gibn
+np::pin ibn metal2 [expr {$wcell - 0.3}] $y_gibn
 
 np::finish np_gm [file join [file dirname [info script]] .. build layout]
 quit -noprompt
