@@ -4,18 +4,21 @@ np::begin np_gm
 
 # unit sizes: series count, W, L; units per device
 set dn 4;  set dw 0.15; set dl 10                 ;# doublet unit
-set tn 4;  set tw 0.5;  set tl 10;  set tk 2      ;# tails and their bias diode
-set pn 4;  set pw 1.0;  set pl 10;  set pk 2      ;# PMOS mirrors
-set nn 4;  set nw 1.0;  set nl 10;  set nk 2      ;# NMOS mirror on out
+set tn 4;  set tw 0.5;  set tl 10               ;# tails and their bias diode
+set pn 4;  set pw 1.0;  set pl 10               ;# PMOS mirrors
+set nn 4;  set nw 1.0;  set nl 10               ;# NMOS mirror on out
+set tk {a 2 b 2 i 2}                            ;# tail_a, tail_b, bias diode
+set pk {L 2 R 2 Lo 2 Ro 2}                      ;# diodes on left and right, their copies
+set nk {Nd 2 No 2}                              ;# diode and copy on out
 
 # doublet: pair A is 10 on inp (Ap) and 2 on inn (An), pair B 2 on inp (Bp) and 10 on inn (Bn).
 # The half is chosen for equal second moments of the 5:1 sides; the whole is mirrored.
 set half {Ap Bn Ap Bn An Bp Bn Ap Bn Ap Bn Ap}
 set dpat [concat $half [lreverse $half]]
-set tpat [np::mirrored [list a $tk b $tk i $tk]]
+set tpat [np::mirrored $tk]
 # out's devices at the middle of each mirror row keep its wire short
-set ppat [np::mirrored [list L $pk R $pk Lo $pk Ro $pk]]
-set npat [np::mirrored [list Nd $nk No $nk]]
+set ppat [np::mirrored $pk]
+set npat [np::mirrored $nk]
 
 # geometry
 set bp 0.65                                       ;# bus pitch
