@@ -48,23 +48,17 @@ proc np::vias {} {
     set pending {}
 }
 
-# Outline of one unit stack: strip widths, heights and the unit pitch in a row
+# Outline of one unit stack: strip width at the contacts, height, middle of the gates
 proc np::unit {n w l} {
     variable cnt
     variable cnt_enc
     variable cnt_gate
     variable poly_sp
-    variable endcap
     set wc [expr {max($w, $cnt + 2*$cnt_enc)}]
     set cg [expr {$wc > $w ? 2*$cnt_enc : $cnt_gate}]
     set ends [expr {$cnt_enc + $cnt + $cg}]
     set h [expr {2*$ends + $n*$l + ($n - 1)*$poly_sp}]
-    # spine 0.3, end caps, poly space to the next unit
-    set pitch [expr {$w + 2*$endcap + 0.3 + $poly_sp}]
-    # from the left poly edge to the left edge of the strip's ends
-    set x0 [expr {2*$endcap/1.0 + 0.3 - $endcap - ($wc - $w)/2.0}]
-    return [dict create wc $wc ends $ends h $h pitch $pitch x0 $x0 \
-        gmid [expr {$ends + ($n*$l + ($n - 1)*$poly_sp)/2.0}]]
+    return [dict create wc $wc ends $ends h $h gmid [expr {$ends + ($n*$l + ($n - 1)*$poly_sp)/2.0}]]
 }
 
 # Common-centroid pattern: half of it interleaved from the outside in, then mirrored.
@@ -85,38 +79,88 @@ proc np::mirrored {counts} {
     return [concat $left [lreverse $left]]
 }
 
-# A row of stacks from x (left poly edge) at y (bottom of the strips), one for each entry of
-# pattern, with a dummy D at each end, the same strip under one long gate. gatey maps each group to the height of its gate contact
-# (default the middle). Returns a list of dicts: grp, xc (strip centre), bot, top (stub ends),
-# gx, gy (gate contact), xl, xr (poly extent).
-proc np::row {x y pattern n w l args} {
-    set o [dict merge {-type nmos -gatey {}} $args]
-    set u [unit $n $w $l]
-    set pitch [dict get $u pitch]
-    set units {}
+# Plan of a row from x (left poly edge): a dummy D at each end, and neighbouring entries on
+# one gate net (-gate maps groups to nets; by default each entry has its own) in one run under
+# shared gates, with its spine(s) by -spine. Returns a dict: runs (each a list of entry
+# indices), xcs (strip centres), spines (of each run), width.
+proc np::plan {x pattern n w l args} {
+    variable endcap
+    variable poly_sp
+    set o [dict merge {-gate {} -spine left -gap 0.21} $args]
+    set wc [dict get [unit $n $w $l] wc]
+    set entries [concat D $pattern D]
+    set runs {}
     set i 0
-    foreach g [concat D $pattern D] {
-        set xu [expr {$x + $i*$pitch + [dict get $u x0]}]
-        set gy mid
-        if {[dict exists [dict get $o -gatey] $g]} { set gy [dict get [dict get $o -gatey] $g] }
+    set last {}
+    foreach g $entries {
+        set net "$g#$i"
+        if {$g ne "D" && [dict exists [dict get $o -gate] $g]} { set net [dict get [dict get $o -gate] $g] }
+        if {$net eq $last} {
+            lset runs end [concat [lindex $runs end] $i]
+        } else {
+            lappend runs [list $i]
+        }
+        set last $net
+        incr i
+    }
+    set xcs {}
+    set spines {}
+    set xcur $x
+    foreach r $runs {
+        set sp [expr {[lindex $entries [lindex $r 0]] eq "D" ? "left" : [dict get $o -spine]}]
+        lappend spines $sp
+        set pl [expr {$endcap + ($sp in {left both} ? 0.3 : 0)}]
+        set pr [expr {$endcap + ($sp in {right both} ? 0.3 : 0)}]
+        set xc [expr {$xcur + $pl + $w/2.0}]
+        foreach e $r {
+            lappend xcs $xc
+            set xc [expr {$xc + $wc + [dict get $o -gap]}]
+        }
+        set xcur [expr {[lindex $xcs end] + $w/2.0 + $pr + $poly_sp}]
+    }
+    return [dict create runs $runs xcs $xcs spines $spines width [expr {$xcur - $poly_sp - $x}]]
+}
+
+# A row of stacks at y (bottom of the strips) as planned by np::plan with the same options, or
+# on the strip centres -centres of another row's plan. A dummy is the same strip under one long
+# gate, tied with both ends. -gatey maps groups to the height of their run's gate contact
+# (default the middle). Returns a list of dicts, one an entry: grp, xc (strip centre), bot, top
+# (stub ends), gx, gy (first gate contact of its run), gates (all of them), xl, xr (run's poly).
+proc np::row {x y pattern n w l args} {
+    set o [dict merge {-type nmos -gatey {} -centres {} -gate {} -spine left -gap 0.21} $args]
+    set p [plan $x $pattern $n $w $l -gate [dict get $o -gate] -spine [dict get $o -spine] -gap [dict get $o -gap]]
+    set xcs [dict get $p xcs]
+    if {[dict get $o -centres] ne {}} { set xcs [dict get $o -centres] }
+    set wc [dict get [unit $n $w $l] wc]
+    set entries [concat D $pattern D]
+    set units {}
+    foreach r [dict get $p runs] sp [dict get $p spines] {
+        set g [lindex $entries [lindex $r 0]]
+        set x0 [lindex $xcs [lindex $r 0]]
+        set offs {}
+        foreach e $r { lappend offs [expr {[lindex $xcs $e] - $x0}] }
+        set sx [expr {$x0 - $wc/2.0}]
         if {$g eq "D"} {
             # one gate over the whole stack, so that the dummy is a single shorted device
-            set s [stack $xu $y 1 $w [expr {$n*$l + ($n - 1)*0.18}] -type [dict get $o -type] -spine left]
+            set s [stack $sx $y 1 $w [expr {$n*$l + ($n - 1)*0.18}] -type [dict get $o -type] -spine left]
         } else {
-            set s [stack $xu $y $n $w $l -type [dict get $o -type] -spine left -gatey $gy]
+            set gy mid
+            if {[dict exists [dict get $o -gatey] $g]} { set gy [dict get [dict get $o -gatey] $g] }
+            set s [stack $sx $y $n $w $l -type [dict get $o -type] -offsets $offs -spine $sp -gatey $gy]
         }
-        set xc [lindex [dict get $s xs] 0]
         lassign [lindex [dict get $s gate] 0] gx gy
-        set d [dict create grp $g xc $xc bot [dict get $s bot] top [dict get $s top] gx $gx gy $gy \
-            xl [dict get $s xl] xr [dict get $s xr]]
+        foreach e $r xc [dict get $s xs] {
+            lappend units [dict create grp [lindex $entries $e] xc $xc bot [dict get $s bot] \
+                top [dict get $s top] gx $gx gy $gy gates [dict get $s gate] \
+                xl [dict get $s xl] xr [dict get $s xr]]
+        }
         if {$g eq "D"} {
             # gate and both ends tied along the spine
+            set xc [lindex [dict get $s xs] 0]
             wire metal1 $gx [dict get $s bot] $gx [dict get $s top] 0.2
             wire metal1 $gx [expr {[dict get $s bot] + 0.1}] $xc [expr {[dict get $s bot] + 0.1}] 0.2
             wire metal1 $gx [expr {[dict get $s top] - 0.1}] $xc [expr {[dict get $s top] - 0.1}] 0.2
         }
-        lappend units $d
-        incr i
     }
     return $units
 }
@@ -128,11 +172,6 @@ proc np::pick {units groups} {
         if {[dict get $d grp] in $groups} { lappend r $d }
     }
     return $r
-}
-
-# Width of a row of k entries plus its two dummies
-proc np::rowwidth {k n w l} {
-    return [expr {($k + 2)*[dict get [unit $n $w $l] pitch] - 0.18}]
 }
 
 # Stub end at (x,y1) down or up to a metal2 bus at y2: metal1, then via1

@@ -2,111 +2,152 @@
 source [file join [file dirname [info script]] arrays.tcl]
 np::begin np_gm
 
-# unit sizes: series count, W, L; units per device
-set dn 4;  set dw 0.15; set dl 10                 ;# doublet unit
-set tn 4;  set tw 0.5;  set tl 10               ;# tails and their bias diode
-set pn 4;  set pw 1.0;  set pl 10               ;# PMOS mirrors
-set nn 4;  set nw 1.0;  set nl 10               ;# NMOS mirror on out
-set tk {a 2 b 2 i 2}                            ;# tail_a, tail_b, bias diode
-set pk {L 2 R 2 Lo 2 Ro 2}                      ;# diodes on left and right, their copies
-set nk {Nd 2 No 2}                              ;# diode and copy on out
+# unit stacks: series count, W, L
+set dn 8;   set dw 0.25; set dl 10          ;# doublet
+set pn 8;   set pw 0.3;  set pl 10          ;# PMOS mirrors
+set sbn 8;  set sbw 1;   set sbl 10         ;# sink bottoms
+set stn 10; set stw 0.5; set stl 0.13       ;# sink tops
+set tbn 16; set tbw 1;   set tbl 10         ;# tail bottoms
+set ttn 10; set ttw 0.5; set ttl 0.13       ;# tail tops
+
+# units a device
+set pk {PDN 2 PON 2 PDP 2 POP 2}            ;# diodes on drain_n and drain_p and their copies
+set sk {I 2 O 2}                            ;# sink input (diode) and output columns
+set tk {i 2 a 2 b 2}                        ;# ibn diode, tail A and tail B columns
 
 # doublet: pair A is 10 on inp (Ap) and 2 on inn (An), pair B 2 on inp (Bp) and 10 on inn (Bn).
-# The half is chosen for equal second moments of the 5:1 sides; the whole is mirrored.
-set half {Ap Bn Ap Bn An Bp Bn Ap Bn Ap Bn Ap}
+# Neighbours on one gate share it. The half gives the 5:1 sides near equal second moments;
+# the whole is mirrored.
+set half {Ap Ap Bn Bn An Bn Bp Ap Bn Bn Ap Ap}
 set dpat [concat $half [lreverse $half]]
-set tpat [np::mirrored $tk]
-# out's devices at the middle of each mirror row keep its wire short
+set dgate {Ap inp Bp inp An inn Bn inn}
+# out's devices at the middle of the PMOS row keep its wire short
 set ppat [np::mirrored $pk]
-set npat [np::mirrored $nk]
+set pgate {PDP drain_p POP drain_p PDN drain_n PON drain_n}
+# each cascode column: bottom from VSS, top above it; diode columns at the ends, by the spines
+set spat [np::mirrored $sk]
+set tpat [np::mirrored $tk]
+set one {I g O g i g a g b g}
 
 # geometry
-set bp 0.65                                       ;# bus pitch
-set du [np::unit $dn $dw $dl]
-set tu [np::unit $tn $tw $tl]
-set pu [np::unit $pn $pw $pl]
-set nu [np::unit $nn $nw $nl]
-set wd [np::rowwidth [llength $dpat] $dn $dw $dl]
-set wt [np::rowwidth [llength $tpat] $tn $tw $tl]
-set wp [np::rowwidth [llength $ppat] $pn $pw $pl]
-set wn [np::rowwidth [llength $npat] $nn $nw $nl]
+set bp 0.65                                 ;# bus pitch
+set dh [dict get [np::unit $dn $dw $dl] h]
+set ph [dict get [np::unit $pn $pw $pl] h]
+set sbh [dict get [np::unit $sbn $sbw $sbl] h]
+set sth [dict get [np::unit $stn $stw $stl] h]
+set tbh [dict get [np::unit $tbn $tbw $tbl] h]
+set tth [dict get [np::unit $ttn $ttw $ttl] h]
+set wd [dict get [np::plan 0 $dpat $dn $dw $dl -gate $dgate] width]
+set wp [dict get [np::plan 0 $ppat $pn $pw $pl -gate $pgate] width]
+set ws [dict get [np::plan 0 $spat $sbn $sbw $sbl -gate $one -spine both] width]
+set wt [dict get [np::plan 0 $tpat $tbn $tbw $tbl -gate $one -spine both] width]
 
-# bottom row: ptap bar, doublet, ptap bar, tails, ptap bar
+# x: doublet below PMOS and sink, tail columns on the right, ptap bars between
 set xd 1.0
-set xm [expr {$xd + $wd + 0.5}]
-set xt [expr {$xm + 1.0}]
-set xi [expr {$xt + $wt + 0.35}]
-# top row: ntap, PMOS, ntap, NMOS mirror, ptap
 set xp 1.5
 set xntr [expr {$xp + $wp + 0.8}]
-set xn [expr {$xntr + 1.0 + 1.1}]
-set xgn [expr {$xn + $wn + 0.3}]
-set wcell [expr {max($xi, $xgn) + 0.95}]
+set xs [expr {$xntr + 1.0 + 1.1}]
+set xm [expr {max($xd + $wd, $xs + $ws) + 0.5}]
+set xt [expr {$xm + 1.0}]
+set wcell [expr {$xt + $wt + 0.9}]
 
-# from the bottom: ptap rail, tail buses, doublet and tails, mirror buses, mirrors
+# y: ptap rail, tail buses, doublet and tail tops, mirror buses, PMOS and sink tops
 set y_ibn 1.0
 set y_tb [expr {$y_ibn + $bp}]
 set y_ta [expr {$y_tb + $bp}]
-set yb [expr {$y_ta + 0.5 + 0.23}]
-set d1 [expr {$yb + [dict get $du h] + 0.23}]
-set ytb [expr {$yb + [dict get $tu h] + 0.6}]
-set y_r [expr {max($d1, $ytb + 0.4) + 0.6}]
+set yb [expr {$y_ta + 0.73}]
+set d1 [expr {$yb + $dh + 0.23}]
+set y_r [expr {$d1 + 0.6}]
 set y_l [expr {$y_r + $bp}]
-set y_nd [expr {$y_l + $bp}]
-set y_out [expr {$y_nd + $bp + 0.5}]
-set yp [expr {$y_out + 0.5 + 0.23}]
-set hp [expr {max([dict get $pu h], [dict get $nu h])}]
-set ytop [expr {$yp + $hp + 1.91}]
+set y_sg [expr {$y_l + $bp}]
+set y_out [expr {$y_sg + $bp + 0.5}]
+set yp [expr {$y_out + 0.73}]
+# the bottoms of each cascode sit 1.5 over its tops, room for the mid nodes' buses
+set ysb [expr {$yp + $sth + 1.5}]
+set ytb [expr {$yb + $tth + 1.5}]
+set ytop [expr {max($yp + $ph + 1.91, $ysb + $sbh + 0.9, $ytb + $tbh + 0.9)}]
 
 # gate bus heights
-set dg [expr {$yb + [dict get $du gmid]}]
+set dg [expr {$yb + [dict get [np::unit $dn $dw $dl] gmid]}]
 set y_inp [expr {$dg - $bp/2}]
 set y_inn [expr {$dg + $bp/2}]
-set pg [expr {$yp + [dict get $pu gmid]}]
-set y_gl [expr {$pg - $bp/2}]
-set y_gr [expr {$pg + $bp/2}]
-set y_gnd [expr {$yp + [dict get $nu gmid]}]
-set y_gibn [expr {$yb + [dict get $tu gmid]}]
+set pg [expr {$yp + [dict get [np::unit $pn $pw $pl] gmid]}]
+set y_gp [expr {$pg - $bp/2}]
+set y_gn [expr {$pg + $bp/2}]
 
 # devices
-set T [np::row $xt $yb $tpat $tn $tw $tl -type nmos]
-set D [np::row $xd $yb $dpat $dn $dw $dl -type nmos \
+set D [np::row $xd $yb $dpat $dn $dw $dl -gate $dgate \
     -gatey [dict create Ap $y_inp Bp $y_inp An $y_inn Bn $y_inn]]
-set P [np::row $xp $yp $ppat $pn $pw $pl -type pmos \
-    -gatey [dict create L $y_gl Lo $y_gl R $y_gr Ro $y_gr]]
-set N [np::row $xn $yp $npat $nn $nw $nl -type nmos]
+set P [np::row $xp $yp $ppat $pn $pw $pl -type pmos -gate $pgate \
+    -gatey [dict create PDP $y_gp POP $y_gp PDN $y_gn PON $y_gn]]
+set sc [dict get [np::plan $xs $spat $sbn $sbw $sbl -gate $one -spine both] xcs]
+set SB [np::row $xs $ysb $spat $sbn $sbw $sbl -gate $one -spine both -gatey [list I [expr {$ysb + 0.54}]] -centres $sc]
+set ST [np::row $xs $yp $spat $stn $stw $stl -gate $one -spine both -centres $sc]
+set tc [dict get [np::plan $xt $tpat $tbn $tbw $tbl -gate $one -spine both] xcs]
+set TB [np::row $xt $ytb $tpat $tbn $tbw $tbl -gate $one -spine both -gatey [list i [expr {$ytb + 0.54}]] -centres $tc]
+set TT [np::row $xt $yb $tpat $ttn $ttw $ttl -gate $one -spine both -centres $tc]
 
-# substrate: bottom rail, bars beside the doublet and the tails, rails over the tails and the
-# NMOS mirror
+# substrate: bottom rail, bars left of the doublet, between the parts and on the right, top
+# rail over the sink and the tails
 np::tap ptap 0 0 $wcell 0.4
 np::tap ptap 0 0 0.4 $d1
-np::tap ptap $xm 0 [expr {$xm + 0.4}] [expr {$ytb + 0.4}]
-np::tap ptap $xm $ytb $wcell [expr {$ytb + 0.4}]
+np::tap ptap $xm 0 [expr {$xm + 0.4}] $ytop
 np::tap ptap [expr {$wcell - 0.4}] 0 $wcell $ytop
-np::tap ptap [expr {$xn - 0.3}] [expr {$ytop - 0.4}] $wcell $ytop
+np::tap ptap [expr {$xs - 0.3}] [expr {$ytop - 0.4}] $wcell $ytop
 
 # PMOS well with its taps on both sides and on top
-set xnw2 [expr {$xntr + 1.0 + 0.31}]
-np::tap ntap 0.31 $yp 1.31 [expr {$ytop - 0.31}]
-np::tap ntap $xntr $yp [expr {$xntr + 1.0}] [expr {$ytop - 0.31}]
-np::tap ntap 0.31 [expr {$ytop - 1.31}] [expr {$xntr + 1.0}] [expr {$ytop - 0.31}]
-np::nwell 0 [expr {$yp - 0.31}] $xnw2 $ytop
+set ynt [expr {$yp + $ph + 0.6}]
+np::tap ntap 0.31 $yp 1.31 [expr {$ynt + 1.0}]
+np::tap ntap $xntr $yp [expr {$xntr + 1.0}] [expr {$ynt + 1.0}]
+np::tap ntap 0.31 $ynt [expr {$xntr + 1.0}] [expr {$ynt + 1.0}]
+np::nwell 0 [expr {$yp - 0.31}] [expr {$xntr + 1.31}] [expr {$ynt + 1.31}]
 
-# tails: sources up to their rail, drains down to their buses
-foreach d $T {
-    np::tie [dict get $d xc] [dict get $d top] [expr {$ytb + 0.2}]
+# cascode columns: bottoms' tops to the VSS rail, bottoms onto tops, the mid nodes of each
+# other group joined on metal2, and each diode column's nodes onto the gates beside it (spine
+# contacts at the bottoms' lowest gate and the tops' middle)
+proc cascode {B T ytop} {
+    foreach b $B t $T {
+        np::tie [dict get $b xc] [dict get $b top] [expr {$ytop - 0.2}]
+        np::wire metal1 [dict get $b xc] [dict get $t top] [dict get $b xc] [dict get $b bot] 0.36
+    }
+    set ym [expr {[dict get [lindex $T 0] top] + 0.27}]
+    set yd [expr {[dict get [lindex $T 0] bot] + 0.1}]
+    set diode [dict get [lindex $B 1] grp]
+    set k 0
+    foreach g [lsort -unique [lmap b $B {dict get $b grp}]] {
+        if {$g in [list D $diode]} { continue }
+        set y [expr {$ym + $k*0.6}]
+        set cols [np::pick $B $g]
+        foreach c $cols { np::v via1 [dict get $c xc] $y }
+        set xs [lmap c $cols {dict get $c xc}]
+        np::hbus metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        incr k
+    }
+    foreach gb [dict get [lindex $B 1] gates] gt [dict get [lindex $T 1] gates] \
+            d [list [lindex $B 1] [lindex $B end-1]] {
+        set x [dict get $d xc]
+        lassign $gb gx gy
+        np::wire metal1 $gx $gy $gx $ym 0.21
+        np::wire metal1 $gx $ym $x $ym 0.2
+        lassign $gt gx gy
+        np::wire metal1 $gx $gy $gx $yd 0.21
+        np::wire metal1 $gx $yd $x $yd 0.2
+    }
+}
+cascode $SB $ST $ytop
+cascode $TB $TT $ytop
+
+# tails: tops' drains down to their buses
+foreach d $TT {
     switch [dict get $d grp] {
         i { np::drop1 [dict get $d xc] [dict get $d bot] $y_ibn }
         a { np::drop1 [dict get $d xc] [dict get $d bot] $y_ta }
         b { np::drop1 [dict get $d xc] [dict get $d bot] $y_tb }
     }
 }
-np::gates [np::pick $T {a b i}]
-np::hbus metal2 $y_gibn [lindex [np::span $T] 0] [expr {$wcell - 0.2}]
-np::hbus metal2 $y_ibn [lindex [np::span $T] 0] $xi
-np::jog $xi $y_gibn $y_ibn
+np::hbus metal2 $y_ibn [lindex [np::span [np::pick $TT i]] 0] [expr {$wcell - 0.2}]
 
-# doublet: sources down to the tail buses, drains up to left (metal3) and right (metal1)
+# doublet: sources down to the tail buses, drains up to drain_p (metal3) and drain_n (metal1)
 foreach d $D {
     set x [dict get $d xc]
     switch [dict get $d grp] {
@@ -120,7 +161,7 @@ np::gates [np::pick $D {Ap An Bp Bn}]
 np::hbus metal2 $y_inp 0 [lindex [np::span $D] 1]
 np::hbus metal2 $y_inn 0 [lindex [np::span $D] 1]
 set xa1 [lindex [np::span $D] 0]
-set xa2 [lindex [np::span $T] 1]
+set xa2 [lindex [np::span [np::pick $TT {a b}]] 1]
 np::hbus metal2 $y_ta $xa1 $xa2
 np::hbus metal2 $y_tb $xa1 $xa2
 # dummies to the bars beside them
@@ -130,57 +171,52 @@ np::wire metal1 [dict get [lindex $D end] gx] $dg [expr {$xm + 0.2}] $dg 0.2
 # PMOS: sources up to the well tap, drains down; gates to their diodes
 foreach d $P {
     set x [dict get $d xc]
-    np::tie $x [dict get $d top] [expr {$ytop - 0.8}]
+    np::tie $x [dict get $d top] [expr {$ynt + 0.5}]
     switch [dict get $d grp] {
-        L  { np::drop1 $x [dict get $d bot] $y_l }
-        Lo { np::drop1 $x [dict get $d bot] $y_out }
-        R  { np::drop1 $x [dict get $d bot] $y_r }
-        Ro { np::drop1 $x [dict get $d bot] $y_nd }
+        PDP { np::drop1 $x [dict get $d bot] $y_l }
+        POP { np::drop1 $x [dict get $d bot] $y_out }
+        PDN { np::drop1 $x [dict get $d bot] $y_r }
+        PON { np::drop1 $x [dict get $d bot] $y_sg }
     }
 }
-np::gates [np::pick $P {L Lo R Ro}]
-# each diode's gate bus drops in metal3 over a doublet column of its own net
+np::gates [np::pick $P {PDP POP PDN PON}]
+# each diode's gate bus drops in metal3 onto a doublet column of its own net
 set xpc [expr {$xp + $wp/2}]
-set xgl [np::nearest [np::pick $D {Ap Bp}] $xpc]
-set xgr [np::nearest [np::pick $D {An Bn}] $xpc]
-np::hbus metal2 $y_gl {*}[np::span $P]
-np::hbus metal2 $y_gr {*}[np::span $P]
-np::jog $xgl $y_gl $y_l
-np::jog $xgr $y_gr $y_r
+set xgp [np::nearest [np::pick $D {Ap Bp}] $xpc]
+set xgn [np::nearest [np::pick $D {An Bn}] $xpc]
+np::hbus metal2 $y_gp [tcl::mathfunc::min [lindex [np::span $P] 0] $xgp] [tcl::mathfunc::max [lindex [np::span $P] 1] $xgp]
+np::hbus metal2 $y_gn [tcl::mathfunc::min [lindex [np::span $P] 0] $xgn] [tcl::mathfunc::max [lindex [np::span $P] 1] $xgn]
+np::jog $xgp $y_gp $y_l
+np::jog $xgn $y_gn $y_r
 
-# NMOS mirror: sources up to the rail, drains down; gates to the diode
-foreach d $N {
-    set x [dict get $d xc]
-    np::tie $x [dict get $d top] [expr {$ytop - 0.2}]
+# sink: tops' drains down to out and sink_gate
+foreach d $ST {
     switch [dict get $d grp] {
-        No { np::drop1 $x [dict get $d bot] $y_out }
-        Nd { np::drop1 $x [dict get $d bot] $y_nd }
+        I { np::drop1 [dict get $d xc] [dict get $d bot] $y_sg }
+        O { np::drop1 [dict get $d xc] [dict get $d bot] $y_out }
     }
 }
-np::gates [np::pick $N {No Nd}]
-np::hbus metal2 $y_gnd [lindex [np::span $N] 0] $xgn
-np::jog $xgn $y_gnd $y_nd
 
 # mirror buses
-set lx [concat [np::span [np::pick $D {Ap Bp}]] [np::span [np::pick $P L]] $xgl]
+set lx [concat [np::span [np::pick $D {Ap Bp}]] [np::span [np::pick $P PDP]] $xgp]
 np::hbus metal2 $y_l [tcl::mathfunc::min {*}$lx] [tcl::mathfunc::max {*}$lx]
-set rx [concat [np::span [np::pick $D {An Bn}]] [np::span [np::pick $P R]] $xgr]
+set rx [concat [np::span [np::pick $D {An Bn}]] [np::span [np::pick $P PDN]] $xgn]
 np::hbus metal2 $y_r [tcl::mathfunc::min {*}$rx] [tcl::mathfunc::max {*}$rx]
-set ndx [concat [np::span [np::pick $P Ro]] [np::span [np::pick $N Nd]] $xgn]
-np::hbus metal2 $y_nd [tcl::mathfunc::min {*}$ndx] [tcl::mathfunc::max {*}$ndx]
-set ox [concat [np::span [np::pick $P Lo]] [np::span [np::pick $N No]]]
+set sgx [concat [np::span [np::pick $P PON]] [np::span [np::pick $ST I]]]
+np::hbus metal2 $y_sg [tcl::mathfunc::min {*}$sgx] [tcl::mathfunc::max {*}$sgx]
+set ox [concat [np::span [np::pick $P POP]] [np::span [np::pick $ST O]]]
 set xo2 [tcl::mathfunc::max {*}$ox]
 np::hbus metal2 $y_out [tcl::mathfunc::min {*}$ox] $xo2
 
 np::vias
 
 # ports in the schematic's order
-np::pin VDD metal1 0.8 [expr {$ytop - 0.8}]
+np::pin VDD metal1 0.8 [expr {$ynt + 0.5}]
 np::pin VSS metal1 [expr {$wcell/2}] 0.2
 np::pin inp metal2 0.3 $y_inp
 np::pin inn metal2 0.3 $y_inn
 np::pin out metal2 $xo2 $y_out
-np::pin ibn metal2 [expr {$wcell - 0.3}] $y_gibn
+np::pin ibn metal2 [expr {$wcell - 0.3}] $y_ibn
 
 np::finish np_gm [file join [file dirname [info script]] .. build layout]
 quit -noprompt
