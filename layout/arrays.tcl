@@ -111,12 +111,15 @@ proc np::plan {x pattern n w l args} {
         lappend spines $sp
         set pl [expr {$endcap + ($sp in {left both} ? 0.3 : 0)}]
         set pr [expr {$endcap + ($sp in {right both} ? 0.3 : 0)}]
-        set xc [expr {$xcur + $pl + $w/2.0}]
+        # a long dummy is as wide as the unit's contacts all along
+        set wr $w
+        if {[lindex $entries [lindex $r 0]] eq "D" && $n*$l + ($n - 1)*$poly_sp > 10} { set wr $wc }
+        set xc [expr {$xcur + $pl + $wr/2.0}]
         foreach e $r {
             lappend xcs $xc
             set xc [expr {$xc + $wc + [dict get $o -gap]}]
         }
-        set xcur [expr {[lindex $xcs end] + $w/2.0 + $pr + $poly_sp}]
+        set xcur [expr {[lindex $xcs end] + $wr/2.0 + $pr + $poly_sp}]
     }
     return [dict create runs $runs xcs $xcs spines $spines width [expr {$xcur - $poly_sp - $x}]]
 }
@@ -141,8 +144,7 @@ proc np::row {x y pattern n w l args} {
         foreach e $r { lappend offs [expr {[lindex $xcs $e] - $x0}] }
         set sx [expr {$x0 - $wc/2.0}]
         if {$g eq "D"} {
-            # one gate over the whole stack, so that the dummy is a single shorted device
-            set s [stack $sx $y 1 $w [expr {$n*$l + ($n - 1)*0.18}] -type [dict get $o -type] -spine left]
+            set s [dummyunit $sx $y $n $w $l [dict get $o -type]]
         } else {
             set gy mid
             if {[dict exists [dict get $o -gatey] $g]} { set gy [dict get [dict get $o -gatey] $g] }
@@ -163,6 +165,33 @@ proc np::row {x y pattern n w l args} {
         }
     }
     return $units
+}
+
+# Dummy of a unit stack at (x,y), the same outline, every device in it shorted so that LVS drops
+# it: one gate over the whole strip while that stays within the model's 10 um, else the unit's n
+# gates shortened to leave room for a contact between each two, the strip wide enough for them
+proc np::dummyunit {x y n w l type} {
+    variable poly_sp
+    set u [unit $n $w $l]
+    set lt [expr {$n*$l + ($n - 1)*$poly_sp}]
+    if {$lt <= 10} {
+        return [stack $x $y 1 $w $lt -type $type -spine left]
+    }
+    set wd [dict get $u wc]
+    set gap 0.4
+    set ld [format %.3f [expr {floor(([dict get $u h] - 2*0.34 - ($n - 1)*$gap)/$n/0.005 + 1e-6)*0.005}]]
+    set keep $poly_sp
+    set poly_sp $gap
+    set s [stack $x $y $n $wd $ld -type $type -spine left]
+    set poly_sp $keep
+    set xc [lindex [dict get $s xs] 0]
+    set diffc [expr {$type eq "nmos" ? "ndiffc" : "pdiffc"}]
+    for {set i 1} {$i < $n} {incr i} {
+        set yg [expr {[dict get $s g0] + $i*($ld + $gap) - $gap/2}]
+        rect $diffc [expr {$xc - 0.08}] [expr {$yg - 0.08}] [expr {$xc + 0.08}] [expr {$yg + 0.08}]
+    }
+    rect metal1 [expr {$xc - 0.08}] [dict get $s bot] [expr {$xc + 0.08}] [dict get $s top]
+    return $s
 }
 
 # Units of a row in the given groups
