@@ -43,7 +43,7 @@ build/layout/%.gds: layout/%.tcl $(filter-out layout/np_%.tcl,$(wildcard layout/
 layout-plot: doc/np_gm_layout.png
 
 doc/np_gm_layout.png: build/layout/np_gm.gds layout/plot.py
-	$(PYTHON) layout/plot.py $< $@ --width 600 --height 1000
+	$(PYTHON) layout/plot.py $< $@ --width 400 --height 1600
 
 # Step response at typical, the filter's main figure
 step: all

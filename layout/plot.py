@@ -17,6 +17,14 @@ def plot(gds, png, width, height):
     view.load_layout(str(gds), True)
     lyp = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     view.load_layer_props(str(lyp))
+    # diffusion, poly, wells and the wiring; implants and markers hidden
+    shown = {(1, 0), (5, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)}
+    layer = view.begin_layers()
+    while not layer.at_end():
+        props = layer.current()
+        props.visible = (props.source_layer, props.source_datatype) in shown
+        view.set_layer_properties(layer, props)
+        layer.next()
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), width, height)
