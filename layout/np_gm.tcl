@@ -57,9 +57,9 @@ set y_tb [expr {$y_ibn + $bp}]
 set y_ta [expr {$y_tb + $bp}]
 set yb [expr {$y_ta + 0.73}]
 set d1 [expr {$yb + $dh + 0.23}]
-set y_r [expr {$d1 + 0.6}]
-set y_l [expr {$y_r + $bp}]
-set y_sg [expr {$y_l + $bp}]
+set y_dn [expr {$d1 + 0.6}]
+set y_dp [expr {$y_dn + $bp}]
+set y_sg [expr {$y_dp + $bp}]
 set y_out [expr {$y_sg + $bp + 0.5}]
 set yp [expr {$y_out + 0.73}]
 # the bottoms of each cascode sit 1.5 over its tops, room for the mid nodes' buses
@@ -151,10 +151,10 @@ np::hbus metal2 $y_ibn [lindex [np::span [np::pick $TT i]] 0] [expr {$wcell - 0.
 foreach d $D {
     set x [dict get $d xc]
     switch [dict get $d grp] {
-        Ap { np::drop1 $x [dict get $d bot] $y_ta; np::drop3 $x [dict get $d top] $y_l }
-        An { np::drop1 $x [dict get $d bot] $y_ta; np::drop1 $x [dict get $d top] $y_r }
-        Bp { np::drop1 $x [dict get $d bot] $y_tb; np::drop3 $x [dict get $d top] $y_l }
-        Bn { np::drop1 $x [dict get $d bot] $y_tb; np::drop1 $x [dict get $d top] $y_r }
+        Ap { np::drop1 $x [dict get $d bot] $y_ta; np::drop3 $x [dict get $d top] $y_dp }
+        An { np::drop1 $x [dict get $d bot] $y_ta; np::drop1 $x [dict get $d top] $y_dn }
+        Bp { np::drop1 $x [dict get $d bot] $y_tb; np::drop3 $x [dict get $d top] $y_dp }
+        Bn { np::drop1 $x [dict get $d bot] $y_tb; np::drop1 $x [dict get $d top] $y_dn }
     }
 }
 np::gates [np::pick $D {Ap An Bp Bn}]
@@ -173,9 +173,9 @@ foreach d $P {
     set x [dict get $d xc]
     np::tie $x [dict get $d top] [expr {$ynt + 0.5}]
     switch [dict get $d grp] {
-        PDP { np::drop1 $x [dict get $d bot] $y_l }
+        PDP { np::drop1 $x [dict get $d bot] $y_dp }
         POP { np::drop1 $x [dict get $d bot] $y_out }
-        PDN { np::drop1 $x [dict get $d bot] $y_r }
+        PDN { np::drop1 $x [dict get $d bot] $y_dn }
         PON { np::drop1 $x [dict get $d bot] $y_sg }
     }
 }
@@ -186,8 +186,8 @@ set xgp [np::nearest [np::pick $D {Ap Bp}] $xpc]
 set xgn [np::nearest [np::pick $D {An Bn}] $xpc]
 np::hbus metal2 $y_gp [tcl::mathfunc::min [lindex [np::span $P] 0] $xgp] [tcl::mathfunc::max [lindex [np::span $P] 1] $xgp]
 np::hbus metal2 $y_gn [tcl::mathfunc::min [lindex [np::span $P] 0] $xgn] [tcl::mathfunc::max [lindex [np::span $P] 1] $xgn]
-np::jog $xgp $y_gp $y_l
-np::jog $xgn $y_gn $y_r
+np::jog $xgp $y_gp $y_dp
+np::jog $xgn $y_gn $y_dn
 
 # sink: tops' drains down to out and sink_gate
 foreach d $ST {
@@ -199,9 +199,9 @@ foreach d $ST {
 
 # mirror buses
 set lx [concat [np::span [np::pick $D {Ap Bp}]] [np::span [np::pick $P PDP]] $xgp]
-np::hbus metal2 $y_l [tcl::mathfunc::min {*}$lx] [tcl::mathfunc::max {*}$lx]
+np::hbus metal2 $y_dp [tcl::mathfunc::min {*}$lx] [tcl::mathfunc::max {*}$lx]
 set rx [concat [np::span [np::pick $D {An Bn}]] [np::span [np::pick $P PDN]] $xgn]
-np::hbus metal2 $y_r [tcl::mathfunc::min {*}$rx] [tcl::mathfunc::max {*}$rx]
+np::hbus metal2 $y_dn [tcl::mathfunc::min {*}$rx] [tcl::mathfunc::max {*}$rx]
 set sgx [concat [np::span [np::pick $P PON]] [np::span [np::pick $ST I]]]
 np::hbus metal2 $y_sg [tcl::mathfunc::min {*}$sgx] [tcl::mathfunc::max {*}$sgx]
 set ox [concat [np::span [np::pick $P POP]] [np::span [np::pick $ST O]]]
