@@ -92,7 +92,7 @@ set wiring {
 # The switches' ports share rows, so each leaves its cell on metal3 first, to a row of its own
 set jogs {
     xs1 {en {0 0.9} en_n {0 1.7} VSS {0 -0.9} VDD {0 -1.7} a {0 2.5} b {0 -2.5}}
-    xs2 {en {0 -0.9} en_n {0 -1.7} VSS {0 0.9} VDD {0 1.7} b {0 2.5} a {0 -2.5}}
+    xs2 {en {0 -0.9} en_n {0 -1.7} VSS {0 0.9} VDD {0 1.7} a {0 2.5} b {0 -2.5}}
 }
 
 # From a port up to metal3. A metal1 port gets a narrow tall via pad, as the gate contacts
@@ -101,7 +101,7 @@ proc port_stack {x y layer} {
     global level
     if {$layer eq "metal1"} {
         np::rect metal1 [expr {$x - 0.105}] [expr {$y - 0.225}] [expr {$x + 0.105}] [expr {$y + 0.225}]
-        np::rect via1 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+        np::rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         np::rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
         np::vstack $x $y 2 3
     } else {
@@ -133,7 +133,23 @@ foreach net $nets {
     set ytop [tcl::mathfunc::max {*}$ys]
     if {[llength $ys] == 1} { set ytop [expr {$ybot + 1}] }
     np::wire metal3 $xt $ybot $xt $ytop 0.3
-    if {$net ne "hold"} {
+    # The supplies are labelled on taps of the core's own, which tie the substrate and a well
+    if {$net eq "VSS"} {
+        set yt [expr {$ybot - 3}]
+        np::tap ptap [expr {$xt - 0.5}] [expr {$yt - 0.5}] [expr {$xt + 0.5}] [expr {$yt + 0.5}]
+        np::wire metal1 $xt $yt $xt $ybot 0.3
+        np::rect metal1 [expr {$xt - 0.2}] [expr {$ybot - 0.2}] [expr {$xt + 0.2}] [expr {$ybot + 0.2}]
+        port_stack $xt $ybot metal1
+        np::pin $net metal1 $xt [expr {$yt - 0.2}]
+    } elseif {$net eq "VDD"} {
+        set yt [expr {$ytop + 3}]
+        np::tap ntap [expr {$xt - 0.5}] [expr {$yt - 0.5}] [expr {$xt + 0.5}] [expr {$yt + 0.5}]
+        np::nwell [expr {$xt - 0.81}] [expr {$yt - 0.81}] [expr {$xt + 0.81}] [expr {$yt + 0.81}]
+        np::wire metal1 $xt $yt $xt $ytop 0.3
+        np::rect metal1 [expr {$xt - 0.2}] [expr {$ytop - 0.2}] [expr {$xt + 0.2}] [expr {$ytop + 0.2}]
+        port_stack $xt $ytop metal1
+        np::pin $net metal1 $xt [expr {$yt + 0.2}]
+    } elseif {$net ne "hold"} {
         np::pin $net metal3 $xt [expr {($ybot + $ytop) / 2}]
     }
     incr k
