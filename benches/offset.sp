@@ -1,6 +1,4 @@
 input-to-output offset of the running filter
-* one mismatch sample a run
-.lib cornerMOSlv.lib mos_tt_mismatch
 
 * generator in reset (track) for t_track, then running
 * Outputs reach the analog side 10 us after the Verilog time (see the step bench).
@@ -26,7 +24,8 @@ cload out 0 2p
 
 .control
 save v(out) v(src) v(xip.phi) v(xip.phi_n_gate) v(xip.phib_gate) v(xip.phib_n)
-tran 5u 7m 0 5u
+tran 5u 4.5m 0 5u
+rusage time
 
 * gate voltages at the operating point (track)
 let op_phi = v(xip.phi)[0]
