@@ -5,24 +5,26 @@ The plan was reviewed before any circuit was drawn, against the requirements alo
 cases were worked through it (headroom, range, stability and start-up at the worst corner, the
 generator's sequences, the CPU time of the longest run), and only faults that could be shown
 with a failing case were kept. A second reading of the plan and the specification added case C1.
-The table keeps each failing case, its severity, the fix and the test or run that covers it. The
-result of each test so far is in the review status page of the documentation.
+The table keeps each failing case, its severity, the fix, the test or run that covers it and
+its result. A review of the first cut on schematic transistors added R9 to R14.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 28 7 24 18 18
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Result
    * - R1
      - The doublet's gm was taken at half its value. With two 3 nA tails gm is about 50 nS and the
        cut-off about 20 Hz, outside the band at every corner.
      - High
      - Tails of about 1.5 nA, with n from a weak-inversion gm/ID bench at the chosen length.
      - gm bench (gm0 within 5% of 25 nS at tt); step bench at tt.
+     - RESULT_R1
    * - R2
      - The step-fit cut-off sat near 11.2 Hz at tt (hold term, the 50 mV step across the gm peak,
        go/gm), and 75 fF on ota reaches 11.5 Hz. ota's routing was in no simulated netlist.
@@ -30,6 +32,7 @@ result of each test so far is in the review status page of the documentation.
      - Cut-off centred at 10 Hz; hold term at most 2% (C_ota at most 30 fF, low-impedance B2); an
        estimated wire load on ota until the core is drawn, then the extracted core.
      - Step bench at tt, on the extracted core once drawn.
+     - RESULT_R2
    * - R3
      - At the operating point d_cosim drives every output 0. With outputs phi, phi_n, phib and
        phib_n that turns on both PMOS halves, so S1 and S2 overlap and the transient starts from a
@@ -39,6 +42,7 @@ result of each test so far is in the review status page of the documentation.
        the four gate lines; every deck prints the four gate voltages at its operating point.
      - Gate voltages in every deck that starts from an operating point; offset with the track
        phase doubled.
+     - RESULT_R3
    * - R4
      - The start-up row timed the capacitor slewing (about 5 ms), and a reference stuck at zero
        current was "within 5% of its final current" at once.
@@ -47,6 +51,7 @@ result of each test so far is in the review status page of the documentation.
        a branch ends below a quarter of its design current.
      - Tests of the start-up measurement; start bench at every corner; 10 µs and 100 ms ramps and
        a dip.
+     - RESULT_R4
    * - R5
      - At P = 10000 and D = 1 the hold buffer's output impedance, not d, sets the cut-off (about
        65 mHz against 10 mHz with a one-stage B2 at 11 MOhm).
@@ -54,6 +59,7 @@ result of each test so far is in the review status page of the documentation.
      - B2 with a second, common-source stage (output impedance at most 0.5 MOhm) and at least 60°
        in both switch states; C_ota at most 30 fF; switch resistance printed at each corner.
      - stab_hold (margin and output impedance); ron bench; a tt transient at P = 10000, D = 1.
+     - RESULT_R5
    * - R6
      - The clocked transconductor's white noise folds by 1/d, which the switch-closed estimate
        does not show, so the dynamic range reads about 2.5 dB high.
@@ -61,6 +67,7 @@ result of each test so far is in the review status page of the documentation.
      - The locked row stays as defined; the model multiplies the white part by 1/d for the
        run-mode figure, and the datasheet says so.
      - A pytest case on a time-domain duty-cycled white current.
+     - Not run yet: it comes with the model (pending: model, review_R6).
    * - R7
      - A 10 MHz clock as analog time steps makes a 22 ms step run take 11 to 37 minutes, and 30
        offset samples settled for 3τ take hours.
@@ -68,6 +75,7 @@ result of each test so far is in the review status page of the documentation.
      - The master clock runs inside the Icarus wrapper; the offset bench extrapolates an
        exponential fit of period means over a short run.
      - One tt step run with its CPU time and time points per period recorded.
+     - RESULT_R7
    * - R8
      - A plain NMOS self-cascode reference gives I proportional to T^-0.4 with this kit's
        mobility, so gm moves +14% and −17% over 0 to 70 C, and a fast-cold or slow-hot crossing
@@ -75,6 +83,7 @@ result of each test so far is in the review status page of the documentation.
      - Medium
      - A reference shaped so that I/T is flat within ±5% over 0 to 70 C.
      - gm_temp bench at tt (gm within 5% at 0 and 70 C); the crossings once outside CI.
+     - RESULT_R8
    * - C1
      - The only start-up run ramps the supply in 1 ms from all-zero nodes, and 1 pF at 1.2 V/ms
        carries about a branch's current, so the ramp alone can kick the loop out of its zero state.
@@ -86,3 +95,55 @@ result of each test so far is in the review status page of the documentation.
        to a quarter of the supply, each reaching the design currents within 1 ms.
      - Rows startup_release, startup_slow_ramp, startup_dip and startup_fast_ramp; planted fault
        startup_injector_open, caught by startup_release.
+     - RESULT_C1
+   * - R9
+     - The cut-off was not robust to mismatch at the corners. Over 30 samples of the reference
+       biasing the transconductor, gm at zero input had a sigma of 9.2% at ss_1v08_0c and 4.1% at
+       ff_1v32_70c, almost all from the reference current, so a 3σ part sat near 6.3 Hz and
+       16.5 Hz. At ff gm rose 14% from 0 to 70 C, and the buffers' tiny bias copies spread B2's
+       unity gain from 16 to 60 kHz.
+     - High
+     - The reference core, its self-cascode and every bias copy sized for matching (sigma of gm0
+       at most 3% at every corner); the start-up leaker's running current and the mirrors'
+       drain sensitivity cut; the buffers' bias copies enlarged.
+     - Own rows gm0_sigma (30 samples, every corner), gm_cold and gm_hot at every corner,
+       pm_hold_mc (30 samples at ff_1v32_70c).
+     - RESULT_R9
+   * - R10
+     - The running filter's systematic offset was +1.6 mV at tt and about +4.4 mV at
+       ff_1v32_70c without mismatch, larger than the mismatch sigma, because the doublet's
+       output-side units ran with a drain voltage equal to their gate-source voltage.
+     - Medium
+     - Both doublet sides diode-set by equal PMOS mirror inputs, the output taken through a PMOS
+       and an NMOS mirror.
+     - Own row offset_sys at every corner (at most 2 mV).
+     - RESULT_R10
+   * - R11
+     - The doublet could not be drawn in common centroid: each pair had one narrow unit against
+       five wide ones, and a point-symmetric set of five needs the narrow unit at its centre.
+     - Medium
+     - Ten wide and two narrow identical units a pair; tails and mirrors of even counts; dummies
+       at the array ends.
+     - LVS of np_gm and np_core; gm_flat and offset on the extracted core.
+     - RESULT_R11
+   * - R12
+     - Devices outside the kit model's stated range (L 0.13 to 10 µm, W 0.15 to 10 µm): the
+       doublet units, the gm mirror, the tails and the reference's self-cascode and mirror legs.
+     - High
+     - Every long device a series stack of units inside the range.
+     - The device range test over every netlist, extracted ones included; every row re-run.
+     - RESULT_R12
+   * - R13
+     - At P = 10000 and D = 1 the offset is set by B2's offset, which it pumps onto the
+       capacitor: 7 to 12 times B2's offset at the output.
+     - Low
+     - The model carries the pumping term; the 10 mHz transient prints VOUT − VIN; the
+       datasheet states the mode's offset.
+     - The 10 mHz transient and the model's offset term.
+     - Not run yet: they come with the model (pending: review_R5).
+   * - R14
+     - Two documentation folders, and the review's results kept apart from its table.
+     - Low
+     - One folder, doc/, with the results in this table.
+     - Read on landing.
+     - Done: doc/ holds every document, and this table the results.

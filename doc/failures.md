@@ -76,3 +76,52 @@ drifts less than 0.2 mV.
 **Switch resistance bench.** The first bench drove both gates of the transmission gate high, so
 only its NMOS conducted, and printed ohms under a name in megohms. It now uses the IP's driver
 chain, measures 1 mV across each switch and averages the currents at both ends.
+
+## Transconductor layout (np_gm)
+
+**Series-stack dummies kept by LVS.** The first end dummies were series stacks with floating
+inner nodes, so they were not shorted devices and LVS counted them. A dummy now keeps the unit's
+gates, each about 9.8 µm long, with a contact tied to VSS (NMOS) or VDD (PMOS) in every gap
+between two gates; every dummy device is shorted, and each stays inside the model's range (a
+single long gate had made 81 and 163 µm devices in the simulated netlist).
+
+**drain_p shorted to drain_n.** A metal3 jog to a diode's gate ran along a doublet column's
+metal3 of the other side. Each jog now lands on a doublet column of its own net.
+
+**VDD shorted to out.** The well tap bar overlapped the PMOS drain ends. The bar moved above the
+stub ends.
+
+**Metal notches and via spacing on the buses.** Columns landing about 0.4 µm apart on one bus
+made M1 and M2 notches and via1 spacing errors. The vias of a bus are now collected and drawn once,
+with their pads joined.
+
+**Mid nodes left open.** sink_mid and tail_mid_a and tail_mid_b were not joined between their two
+columns. They are linked on metal2 in the gap between the cascode tops and bottoms.
+
+**Dummy against its neighbour and the rail.** The contacted dummy was 0.05 µm wider than the unit
+(Gat.b to its neighbour's poly) and, with its gate length rounded up, 0.02 µm taller (M1.b to the
+rail). The row plan allows for the dummy's width, and its gate length is rounded down.
+
+## Core layout (np_core)
+
+**Metal1 spacing at the switches' ports.** Square 0.31 µm via pads on the transmission gates'
+metal1 ports came within 0.18 µm of the diffusion stubs beside them (M1.b). A metal1 port now
+gets a narrow, tall pad (0.21 by 0.45 µm), as the gate contacts have.
+
+**No via1 under the switches' ports.** A 0.19 µm via1 square is below what Magic turns into a cut,
+so the ports of S1 and S2 were open. The cut is drawn 0.2 µm square.
+
+**ota shorted to hold, VDD to ota.** S2's a and b ports sit above each other, and their metal3
+escapes were drawn in the wrong directions, so one ran across the other's pad; another escape
+ended on the VDD stub's row. Each switch's upper port now escapes upwards, the lower one
+downwards, each to a row of its own.
+
+**Substrate and wells untied.** With the supply labels on the core's own metal3 tracks, Magic's
+flat extraction left the substrate and the n-wells as nets of their own, so every NMOS and PMOS
+body was open. VSS and VDD are now labelled on a substrate tap and a well tap of the core's own,
+wired to their tracks.
+
+**Core area over its budget.** The core is 12,400 µm² against the plan's 10,000 µm², because the
+transconductor's long series stacks make it 36 by 177 µm, and the other cells and the wiring
+channel sit beside it. The IP's budget of 0.045 mm² still holds (the core's row allows 15,000 µm²,
+what the capacitor, the reference and the drivers leave).
