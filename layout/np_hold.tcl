@@ -61,11 +61,11 @@ np::wire metal3 [lindex [lindex [dict get $a1 gate] 0] 0] $ya [lindex [lindex [d
 lassign [lindex [dict get $b1 gate] 0] xinp yinp
 np::vstack $xinp $yinp 1 3
 
-# mirror, 1u/2u units over the pair's columns, gates on mirror
+# mirror, 1u/4u units over the pair's columns, gates on mirror
 set yq [expr {[dict get $a1 ytop] + 0.62}]
 set offs {}
 foreach c $cols { lappend offs [expr {$c - 0.5}] }
-set m [np::stack 0 $yq 1 1 2 -type pmos -offsets $offs -spine both -stub 0.35]
+set m [np::stack 0 $yq 1 1 4 -type pmos -offsets $offs -spine both -stub 0.35]
 set mh [expr {[dict get $m ytop] - $yq}]
 np::dummy [expr {[dict get $m xl] - 1.07}] $yq 1 $mh pmos
 np::dummy [expr {[dict get $m xr] + 0.07}] $yq 1 $mh pmos
@@ -85,9 +85,10 @@ foreach g [dict get $m gate] {
 }
 np::wire metal2 [lindex [lindex [dict get $m gate] 0] 0] $ym [lindex [lindex [dict get $m gate] 1] 0] $ym 0.38
 
-# output device 4u/0.5u beside the mirror, gate on stage
+# output device 2u/0.5u beside the mirror, gate on stage
 set xo [expr {[dict get $m xr] + 1.07 + 0.07 + 0.48}]
-set o [np::stack $xo $yq 1 4 0.5 -type pmos -spine left -stub 0.35]
+set o [np::stack $xo $yq 1 2 0.5 -type pmos -spine left -stub 0.35]
+set xoc [lindex [dict get $o xs] 0]
 lassign [lindex [dict get $o gate] 0] xg yg
 np::via1 $xg $yg
 
@@ -104,19 +105,20 @@ np::wire metal2 $xl $yl $xl $ys 0.38
 np::vstack 0.2 $yo 2 5
 
 # out: sink tops, output drain and the bottom plate
-set xd [expr {$xo + 3.5}]
-np::wire metal1 $xd [dict get $o bot] $xd [expr {$yq - 0.1}] 0.36
-np::vstack $xd [expr {$yq - 0.1}] 1 3
+set xd [expr {$xoc + 0.5}]
+set yd [expr {$yq - 0.45}]
+np::wire metal1 $xd [dict get $o bot] $xd $yd 0.36
+np::vstack $xd $yd 1 3
 np::via2 $xd $yo
-np::wire metal3 $xd $yo $xd [expr {$yq - 0.1}] 0.38
+np::wire metal3 $xd $yo $xd $yd 0.38
 np::wire metal2 0.2 $yo $xd $yo 0.38
 
 # well tap above the mirror and the output device, its metal the VDD rail; the well round them
 set yn [expr {[dict get $m ytop] + 0.22}]
 set x1 [expr {[dict get $m xl] - 1.3}]
-set x2 [expr {[lindex [dict get $o xs] 0] + 2.3}]
+set x2 [expr {$xoc + 1.3}]
 np::tap ntap $x1 $yn $x2 [expr {$yn + 1}]
-np::wire metal1 [expr {$xo + 2}] [dict get $o top] [expr {$xo + 2}] [expr {$yn + 0.1}] 1.0
+np::wire metal1 [expr {$xoc - 0.3}] [dict get $o top] [expr {$xoc - 0.3}] [expr {$yn + 0.1}] 0.6
 np::nwell [expr {$x1 - 0.31}] [expr {$yq - 0.31}] [expr {$x2 + 0.31}] [expr {$yn + 1.31}]
 
 # ports in the schematic's order

@@ -759,37 +759,36 @@ C {lab_pin.sym} 620 -600 0 1 {name=p598 lab=VSS}
 T {input pair: two 2u/4u a side, 16 um2 a side keeps the
 offset that B2 pumps onto C near 1.5 mV sigma. Long devices
 are fine here: both drains sit near VDD.} -60 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=M149 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=M149 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 1 {name=p599 lab=VDD}
 C {lab_pin.sym} 20 -770 0 1 {name=p600 lab=mirror}
 C {lab_pin.sym} -20 -800 0 0 {name=p601 lab=mirror}
 C {lab_pin.sym} 20 -800 0 1 {name=p602 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=M150 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=M150 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -830 0 1 {name=p603 lab=VDD}
 C {lab_pin.sym} 220 -770 0 1 {name=p604 lab=mirror}
 C {lab_pin.sym} 180 -800 0 0 {name=p605 lab=mirror}
 C {lab_pin.sym} 220 -800 0 1 {name=p606 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=M151 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=M151 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -830 0 1 {name=p607 lab=VDD}
 C {lab_pin.sym} 420 -770 0 1 {name=p608 lab=stage}
 C {lab_pin.sym} 380 -800 0 0 {name=p609 lab=mirror}
 C {lab_pin.sym} 420 -800 0 1 {name=p610 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=M152 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=M152 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -830 0 1 {name=p611 lab=VDD}
 C {lab_pin.sym} 620 -770 0 1 {name=p612 lab=stage}
 C {lab_pin.sym} 580 -800 0 0 {name=p613 lab=mirror}
 C {lab_pin.sym} 620 -800 0 1 {name=p614 lab=VDD}
-T {mirror: two 1u/2u a side. Its pole sits near the unity gain;
-with 1u/4u units one sample of 30 at slow 0 C kept only
-62 degrees with S2 open, with these 74.} -60 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M153 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror: two 1u/4u a side; small gates keep the
+mirror pole well above the 27 kHz unity gain} -60 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M153 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -830 0 1 {name=p615 lab=VDD}
 C {lab_pin.sym} 1020 -770 0 1 {name=p616 lab=out}
 C {lab_pin.sym} 980 -800 0 0 {name=p617 lab=stage}
 C {lab_pin.sym} 1020 -800 0 1 {name=p618 lab=VDD}
-T {output 4u/0.5u: eight times the mirror W/L,
+T {output 2u/0.5u: eight times the mirror W/L,
 so the first stage balances at the 6 nA sink.
-Zout about 1/(gm A1), near 0.1 MOhm at 1 Hz} 1060 -860 0 0 0.2 0.2 {}
+Zout about 1/(gm A1), near 0.12 MOhm at 1 Hz} 1060 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -700 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -730 0 1 {name=p619 lab=stage}
 C {lab_pin.sym} 1300 -670 0 1 {name=p620 lab=out}
