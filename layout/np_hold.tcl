@@ -95,11 +95,12 @@ np::via1 $xg $yg
 # Miller capacitor over the devices: bottom plate out, top plate stage
 set xc 1.3
 set yc 1.3
-np::mim $xc $yc 12 12 1.3
-set xl [expr {$xc + 12 + 0.6 + 0.8 + 0.31}]
-set yl [expr {$yc + 11.8 - 0.82}]
+set cc 14
+np::mim $xc $yc $cc $cc 1.3
+set xl [expr {$xc + $cc + 0.6 + 0.8 + 0.31}]
+set yl [expr {$yc + $cc - 0.2 - 0.82}]
 np::vstack $xl $yl 2 6
-np::rect metal6 [expr {$xc + 11}] [expr {$yl - 0.82}] [expr {$xl + 0.82}] [expr {$yl + 0.82}]
+np::rect metal6 [expr {$xc + $cc - 1}] [expr {$yl - 0.82}] [expr {$xl + 0.82}] [expr {$yl + 0.82}]
 np::wire metal2 $xb1 $ys $xl $ys 0.38
 np::wire metal2 $xl $yl $xl $ys 0.38
 np::vstack 0.2 $yo 2 5

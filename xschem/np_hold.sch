@@ -780,7 +780,7 @@ C {lab_pin.sym} 620 -770 0 1 {name=p612 lab=stage}
 C {lab_pin.sym} 580 -800 0 0 {name=p613 lab=mirror}
 C {lab_pin.sym} 620 -800 0 1 {name=p614 lab=VDD}
 T {mirror: two 1u/4u a side; small gates keep the
-mirror pole well above the 27 kHz unity gain} -60 -900 0 0 0.2 0.2 {}
+mirror pole well above the 20 kHz unity gain} -60 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M153 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -830 0 1 {name=p615 lab=VDD}
 C {lab_pin.sym} 1020 -770 0 1 {name=p616 lab=out}
@@ -789,9 +789,9 @@ C {lab_pin.sym} 1020 -800 0 1 {name=p618 lab=VDD}
 T {output 2u/0.5u: eight times the mirror W/L,
 so the first stage balances at the 6 nA sink.
 Zout about 1/(gm A1), near 0.12 MOhm at 1 Hz} 1060 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -700 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -700 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -730 0 1 {name=p619 lab=stage}
 C {lab_pin.sym} 1300 -670 0 1 {name=p620 lab=out}
-T {Miller 0.22 pF: unity gain 27 kHz,
-phase margin above 70 degrees with
-and without ota on the output} 1360 -720 0 0 0.2 0.2 {}
+T {Miller 0.29 pF: unity gain 20 kHz at fast 70 C,
+phase margin above 70 degrees with and without
+ota on the output, over mismatch and extracted} 1360 -720 0 0 0.2 0.2 {}
