@@ -734,8 +734,8 @@ C {lab_pin.sym} 2220 1100 0 1 {name=p582 lab=VSS}
 T {bias diode, tail and sink: strings of twelve 0.75u/0.13u in series
 (short units, see np_buf). Diode and tail two strings each, 1.5 nA;
 sink eight, 6 nA. 2.3 um2 a side (copy sigma 8% at fast 70 C) keeps the
-unity gain within 21 to 32 kHz over mismatch there, where 0.16 um2
-spread it from 16 to 60 kHz.} -60 1300 0 0 0.2 0.2 {}
+unity gain within 20% of its mean over mismatch there, where four
+0.3u/0.13u (0.16 um2) spread it from 16 to 60 kHz.} -60 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=M145 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=p583 lab=mirror}
 C {lab_pin.sym} 20 -570 0 1 {name=p584 lab=tail}
@@ -757,7 +757,7 @@ C {lab_pin.sym} 620 -570 0 1 {name=p596 lab=tail}
 C {lab_pin.sym} 580 -600 0 0 {name=p597 lab=inp}
 C {lab_pin.sym} 620 -600 0 1 {name=p598 lab=VSS}
 T {input pair: two 2u/4u a side, 16 um2 a side keeps the
-offset that B2 pumps onto C near 1.5 mV sigma. Long devices
+offset that B2 pumps onto C near 1.8 mV sigma. Long devices
 are fine here: both drains sit near VDD.} -60 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=M149 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 1 {name=p599 lab=VDD}
