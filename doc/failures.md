@@ -47,12 +47,38 @@ where no lv NMOS size raised VGS above about 0.07 V.
 **B1 with too little loop gain.** The first B1 (2u/2u NMOS pair, long bias devices) had 25 dB of
 loop gain at tt, 5 dB at ff_1v32_70c and 33 mV of offset. The long lv NMOS have a very low
 threshold here (a 1u/5u device carries 2 nA at VGS = 0), so the inn device was in triode and the
-bias diode was not saturated. The pair is now eight 1u/0.13u devices in series on each side and
-each bias unit four 0.3u/0.13u in series; the loop gain is 36 to 47 dB.
+bias diode was not saturated. The pair became eight 1u/0.13u devices in series on each side and
+each bias unit four 0.3u/0.13u in series, for 36 to 47 dB of loop gain. (Those bias units were
+later enlarged for matching; see below.)
 
 **B2 phase margin of 60 to 64°.** The large mirror gates put the mirror pole at about 44 kHz, next to
-the 36 kHz unity gain. The mirror is now 2u/4u, the output device 2u/0.5u and the Miller capacitor
-216 fF; the margin is 72 to 76° in both switch states.
+the 36 kHz unity gain. The mirror became 2u/4u, the output device 2u/0.5u and the Miller capacitor
+216 fF, for 72 to 76° in both switch states.
+
+**B2's unity gain spread threefold over mismatch.** Bias copies of four 0.3u/0.13u in series
+(0.16 µm²) spread B2's unity gain from 16 to 60 kHz over 30 samples at ff_1v32_70c. The bias
+diodes, tails and sinks are now strings of short units (B1: two strings of eight 0.5u/0.13u a
+device; B2: strings of twelve 0.75u/0.13u, two for the diode and the tail and eight for the sink).
+Short units keep their threshold, so the diodes stay saturated at ff_1v32_70c, where a long unit
+would sit in triode. The spread is now 16.2 to 24.4 kHz.
+
+**Step bench 3.5 times slower.** The first matched bias strings (sixteen 1u/0.13u units) put
+about 300 devices into the buffers, against about 56 before. Narrower and shorter strings bring
+them to 222 devices.
+
+**Low B2 margins at ss_1v08_0c blamed on the mirror.** Margins near 62° over mismatch came from
+samples in which the reference sat in a second operating point (see the reference notes), not
+from the mirror pole. The mirror, once shortened to 1u/2u, is back at 1u/4u units, and stab_hold
+prints B2's current in the track state too, so a collapsed reference shows.
+
+**B2's margin once extracted.** The drawn B2 lost about 2° of margin. Its Miller capacitor is
+now 14 by 14 µm (0.29 pF).
+
+**Layout rules in the drawing procedures.** Narrow strips need 0.14 µm from their end contacts
+to the gate (Cnt.c); a square metal1 pad on a poly contact came too close to the strip's contact
+metal (M1.b); wide and narrow drain metal made notches (M1.b); a TopMetal1 landing pad offset from
+its strap left a narrow part (TM1.a); an output via sat 0.02 µm from the stage track (M2.b). Each
+is mended in layout/devices.tcl or the cell's script.
 
 ## Benches and measurements
 
