@@ -4,6 +4,10 @@ vref vdd 0 pwl(0 0 100m {vdd})
 vana vdda 0 pwl(0 0 100m {vdd})
 vdig dvdd 0 pwl(0 0 100m {dvdd})
 
+* tolerances for picoamp currents
+* With the default 1 pA current tolerance the slow, cold start stops with 'timestep too small' on g4.
+.option abstol=1e-15 chgtol=1e-17
+
 * reference
 xref vdd 0 ibn_gm ibn_out ibn_hold np_iref
 
