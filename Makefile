@@ -12,7 +12,7 @@ GENERATOR := build/rtl/np_dutygen.vvp
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/np_*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl layout layout-plot step test pytest signoff crossings clean
+.PHONY: all netlists rtl layout layout-plot step test pytest signoff crossings offset-records clean
 
 all: netlists rtl layout
 
@@ -67,6 +67,11 @@ crossings: all
 	  --corner $(CROSS_SKEW) --out build/crossings/skew 2>&1 | tee build/crossings/skew.log
 	set -o pipefail; signoff sim $(CROSSINGS) step --samples 0 \
 	  --corner $(CROSS_FC),$(CROSS_EDGES) --out build/crossings/step 2>&1 | tee build/crossings/step.log
+
+# Offset sigma at the slow and fast corners and with the track phase doubled, outside CI
+offset-records: all
+	@mkdir -p build/records
+	set -o pipefail; signoff sim records/offset.toml offset --out build/records/offset 2>&1 | tee build/records/offset.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests
