@@ -79,9 +79,10 @@ pytest:
 signoff: all
 	signoff run $(CONFIG)
 
-# What CI runs: the measurement tests, then every check, then the open items
+# What CI runs: the measurement tests, then every check of every configuration, then the open items
 test: all pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=$$?; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
