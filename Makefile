@@ -42,8 +42,11 @@ build/layout/%.gds: layout/%.tcl $(filter-out layout/np_%.tcl,$(wildcard layout/
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
-# Layout plot of the transconductor for the documentation, by KLayout
-layout-plot: doc/np_gm_layout.png
+# Layout plots of the transconductor and the core for the documentation, by KLayout
+layout-plot: doc/np_gm_layout.png doc/np_core_layout.png
+
+doc/np_core_layout.png: build/layout/np_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@ --width 500 --height 1400
 
 doc/np_gm_layout.png: build/layout/np_gm.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@ --width 400 --height 1600

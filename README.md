@@ -36,7 +36,7 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 | np_hold | xschem/np_hold.sch | B2, two-stage unity-gain buffer with Miller compensation, low output impedance |
 | np_tg | xschem/np_tg.sch | minimum-size transmission gate, used for S1 and S2 |
 | np_cap | xschem/np_cap.sch | 40 pF of cap_cmim, bottom plate to VSS |
-| np_core | netlist/np_core.spice | transconductor, both buffers and both switches |
+| np_core | netlist/np_core.spice, layout/np_core.tcl | transconductor, both buffers and both switches, drawn in Magic |
 | nonius_pole | netlist/nonius_pole.spice | the IP: core, reference, capacitor, switch drivers and estimated wire loads |
 | np_dutygen | rtl/np_dutygen.sv | duty-cycle generator, two non-overlapping phases from a 10 MHz master clock |
 
@@ -95,32 +95,43 @@ The plot is made by `python3 analysis/plots.py` from the step runs of `make test
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45 with d_cosim, Icarus Verilog,
-Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, ngspice 45 with d_cosim, Icarus
+Verilog, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off
+command. KLayout's Python module draws the layout plot.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending.
 
-Run the main job, the step response at typical, which prints the cut-off as `fc_hz`:
+`make` netlists the schematics, compiles the generator and draws the core's cells into
+build/layout. Run the main job, the step response at typical, which prints the cut-off as
+`fc_hz` (about ten minutes on one core):
 
 ```
 make step
 ```
 
-Run the tests, as CI does (the measurement tests, every sign-off check, then the open items):
+Run the tests, as CI does (the measurement tests, every check of both sign-off configurations,
+then the open items; about 40 minutes on 8 cores):
 
 ```
 make test
 ```
+
+Two longer records run outside CI, and write their logs under build/: `make crossings` runs each
+block's shortest bench at the crossings of the ranges (crossings/crossings.toml), and
+`make offset-records` the offset sigma at the slow and fast corners and with the track phase
+doubled (records/offset.toml).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells and symbols |
+| layout/ | Magic Tcl scripts that draw np_tg, np_buf, np_hold, np_gm and np_core, their drawing procedures and the plot script |
 | netlist/ | np_core and nonius_pole in SPICE |
 | rtl/ | the generator and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each figure |
-| analysis/ | post scripts that measure the step, the offset and the start-up, and the plots |
+| analysis/ | post scripts that measure the step, the offset, the start-up and the acquisition, the device range check, and the plots |
 | tests/ | pytest tests of those measurements, their cases and the planted faults |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | the design review, design failures, the review status and plots |
+| signoff/ | the sign-off configurations (nonius_pole.toml for the filter, core.toml for the drawn core), the specification's limits and the pending list |
+| crossings/, records/ | configurations of the records run outside CI |
+| doc/ | the design review with its results, design failures and plots |
