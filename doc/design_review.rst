@@ -24,7 +24,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - High
      - Tails of about 1.5 nA, with n from a weak-inversion gm/ID bench at the chosen length.
      - gm bench (gm0 within 5% of 25 nS at tt); step bench at tt.
-     - RESULT_R1
+     - gm0 24.6, 24.4 and 31.0 nS at tt, ss_1v08_0c and ff_1v32_70c (schematic); step cut-off 9.92 Hz at tt. Run: the CI run of `make test` recorded in the README.
    * - R2
      - The step-fit cut-off sat near 11.2 Hz at tt (hold term, the 50 mV step across the gm peak,
        go/gm), and 75 fF on ota reaches 11.5 Hz. ota's routing was in no simulated netlist.
@@ -32,7 +32,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - Cut-off centred at 10 Hz; hold term at most 2% (C_ota at most 30 fF, low-impedance B2); an
        estimated wire load on ota until the core is drawn, then the extracted core.
      - Step bench at tt, on the extracted core once drawn.
-     - RESULT_R2
+     - Step cut-off 9.92 Hz at tt on schematic transistors with 15 fF estimated on ota. The drawn core gives C_ota 12.9 to 13.1 fF (ota_cap bench on the extracted core, every corner); the whole-filter step on the extraction stops with 'timestep too small' (pending: extracted).
    * - R3
      - At the operating point d_cosim drives every output 0. With outputs phi, phi_n, phib and
        phib_n that turns on both PMOS halves, so S1 and S2 overlap and the transient starts from a
@@ -42,7 +42,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        the four gate lines; every deck prints the four gate voltages at its operating point.
      - Gate voltages in every deck that starts from an operating point; offset with the track
        phase doubled.
-     - RESULT_R3
+     - Every deck that starts from an operating point prints S1 closed and S2 open there. The doubled-track offset run is written (records/offset.toml) but not run yet (pending: review_R3).
    * - R4
      - The start-up row timed the capacitor slewing (about 5 ms), and a reference stuck at zero
        current was "within 5% of its final current" at once.
@@ -51,7 +51,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        a branch ends below a quarter of its design current.
      - Tests of the start-up measurement; start bench at every corner; 10 µs and 100 ms ramps and
        a dip.
-     - RESULT_R4
+     - startup 0 to 0.36 ms over the corners; the measurement's flat-zero and late-start tests pass; 10 µs and 100 ms ramps and the dip meet 1 ms at every corner (schematic).
    * - R5
      - At P = 10000 and D = 1 the hold buffer's output impedance, not d, sets the cut-off (about
        65 mHz against 10 mHz with a one-stage B2 at 11 MOhm).
@@ -59,7 +59,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - B2 with a second, common-source stage (output impedance at most 0.5 MOhm) and at least 60°
        in both switch states; C_ota at most 30 fF; switch resistance printed at each corner.
      - stab_hold (margin and output impedance); ron bench; a tt transient at P = 10000, D = 1.
-     - RESULT_R5
+     - ron 28, 376 and 7.6 kOhm at tt, ss_1v08_0c and ff_1v32_70c; pm_hold at least 62.4° (ss_1v08_0c, where the reference can sit in a second operating point); the 10 mHz transient is not run yet (pending: review_R5).
    * - R6
      - The clocked transconductor's white noise folds by 1/d, which the switch-closed estimate
        does not show, so the dynamic range reads about 2.5 dB high.
@@ -75,7 +75,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - The master clock runs inside the Icarus wrapper; the offset bench extrapolates an
        exponential fit of period means over a short run.
      - One tt step run with its CPU time and time points per period recorded.
-     - RESULT_R7
+     - The clock runs inside Icarus. With the in-range transconductor the 22 ms step at tt took 1,072 s of analysis; the offset record was shortened to 4.5 ms and the corner offset rows moved outside CI to keep CI's time.
    * - R8
      - A plain NMOS self-cascode reference gives I proportional to T^-0.4 with this kit's
        mobility, so gm moves +14% and −17% over 0 to 70 C, and a fast-cold or slow-hot crossing
@@ -83,7 +83,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - Medium
      - A reference shaped so that I/T is flat within ±5% over 0 to 70 C.
      - gm_temp bench at tt (gm within 5% at 0 and 70 C); the crossings once outside CI.
-     - RESULT_R8
+     - gm at 0 and 70 C within 2.40% and 2.15% of 27 C at tt (schematic); the crossings are not run yet (pending: crossings).
    * - C1
      - The only start-up run ramps the supply in 1 ms from all-zero nodes, and 1 pF at 1.2 V/ms
        carries about a branch's current, so the ramp alone can kick the loop out of its zero state.
@@ -95,7 +95,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        to a quarter of the supply, each reaching the design currents within 1 ms.
      - Rows startup_release, startup_slow_ramp, startup_dip and startup_fast_ramp; planted fault
        startup_injector_open, caught by startup_release.
-     - RESULT_C1
+     - All four start cases meet 1 ms at every corner (at most 0.56 ms); the planted fault startup_injector_open is caught by startup_release.
    * - R9
      - The cut-off was not robust to mismatch at the corners. Over 30 samples of the reference
        biasing the transconductor, gm at zero input had a sigma of 9.2% at ss_1v08_0c and 4.1% at
@@ -108,7 +108,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        drain sensitivity cut; the buffers' bias copies enlarged.
      - Own rows gm0_sigma (30 samples, every corner), gm_cold and gm_hot at every corner,
        pm_hold_mc (30 samples at ff_1v32_70c).
-     - RESULT_R9
+     - Partly done. B2's bias copies are resized: pm_hold_mc at least 72.7° over 30 samples at ff_1v32_70c. The reference and the transconductor's bias copies are not yet resized for matching, and no gm0-sigma row exists yet; gm_cold and gm_hot are held at tt only (pending: matching_R9).
    * - R10
      - The running filter's systematic offset was +1.6 mV at tt and about +4.4 mV at
        ff_1v32_70c without mismatch, larger than the mismatch sigma, because the doublet's
@@ -117,7 +117,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - Both doublet sides diode-set by equal PMOS mirror inputs, the output taken through a PMOS
        and an NMOS mirror.
      - Own row offset_sys at every corner (at most 2 mV).
-     - RESULT_R10
+     - gm0 24.6, 24.4 and 31.0 nS at tt, ss_1v08_0c and ff_1v32_70c (schematic); step cut-off 9.92 Hz at tt. Run: the CI run of `make test` recorded in the README.0
    * - R11
      - The doublet could not be drawn in common centroid: each pair had one narrow unit against
        five wide ones, and a point-symmetric set of five needs the narrow unit at its centre.
@@ -125,14 +125,14 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - Ten wide and two narrow identical units a pair; tails and mirrors of even counts; dummies
        at the array ends.
      - LVS of np_gm and np_core; gm_flat and offset on the extracted core.
-     - RESULT_R11
+     - gm0 24.6, 24.4 and 31.0 nS at tt, ss_1v08_0c and ff_1v32_70c (schematic); step cut-off 9.92 Hz at tt. Run: the CI run of `make test` recorded in the README.1
    * - R12
      - Devices outside the kit model's stated range (L 0.13 to 10 µm, W 0.15 to 10 µm): the
        doublet units, the gm mirror, the tails and the reference's self-cascode and mirror legs.
      - High
      - Every long device a series stack of units inside the range.
      - The device range test over every netlist, extracted ones included; every row re-run.
-     - RESULT_R12
+     - gm0 24.6, 24.4 and 31.0 nS at tt, ss_1v08_0c and ff_1v32_70c (schematic); step cut-off 9.92 Hz at tt. Run: the CI run of `make test` recorded in the README.2
    * - R13
      - At P = 10000 and D = 1 the offset is set by B2's offset, which it pumps onto the
        capacitor: 7 to 12 times B2's offset at the output.

@@ -82,6 +82,16 @@ is mended in layout/devices.tcl or the cell's script.
 
 ## Benches and measurements
 
+**Whole-filter transients stop at the phase edges.** With the in-range transconductor (484
+devices) and the matched buffers, the step transient stops with 'timestep too small' at a phase
+edge from the generator: at ss_1v08_0c on the schematic (node in, 11.2 µs), and at tt in every
+run on the drawn cells' extraction (phase nodes phi_n and phib, from 0.11 to 13.9 ms). Neither
+reltol 1e-3, 20 fF of wire on the phase lines, 5 ns phase edges nor rshunt cleared it. Not fixed
+yet: the step at ss_1v08_0c and the extracted view are open items. The same run also showed that
+these transients cost about seven times what the first cut did (1,070 s of analysis for the 22 ms
+step at tt), so the offset record was shortened to 4.5 ms (fit from 0.5 ms over 4 ms) and the
+offset rows at the corners run outside CI.
+
 **Time reversal in the Icarus co-simulation.** The first step bench stopped with 'time reversal
 in Icarus Shim VPI' about 240 times. When a generator output fell inside an analog step, d_cosim
 shortened that step to the output's time, and when ngspice then cut the shortened step again it
