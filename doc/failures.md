@@ -29,7 +29,58 @@ stopped with 'timestep too small' on the PMOS gate line. Each clamp gate now has
 through 10 kOhm. The NMOS clamp's gate rests at −0.3 V after release in that bench, because at
 0 V its leakage pulled the NMOS gate line down and cut the unit current to 1.33 nA.
 
+## Reference, in range and for matching (np_iref)
+
+**Out of the model's range.** The self-cascode units (0.15u/27u) and the NMOS mirror bottoms
+(0.15u/100u) lay outside L 10 µm. They are now stacks of 0.15u/9u and 0.15u/10u units; the unit
+current moved from 1.52 to 1.44 nA at tt.
+
+**Timestep too small at start-up.** With the larger transconductor among its consumers,
+start_fast and start_slow at ss_1v08_0c stopped on the PMOS gate line. The start decks now set
+abstol 1e-15 and chgtol 1e-17.
+
+**gm0 spread over mismatch not yet within 3%.** Over 30 samples gm0 spreads 5.8% at tt, 6.9% at
+ss_1v08_0c and 4.1% at ff_1v32_70c; the transconductor alone, ideally biased, spreads 1.3 to 1.6%.
+At ss the reference's pair gives 4.2%, its NMOS legs 4.5%, the self-cascode 2.1% and the output
+leg 2.3%; its current moves about 6% for each millivolt of pair offset. Enlarging the devices
+raises gate leakage, which at about 6 pA/µm² for narrow NMOS at ff and 70 C drives the current up
+there. Attempt one: stacked-diode NMOS legs as in np_gm, K = 10 and an 11/32 self-cascode, held
+I/T within about ±4% (gm_hot 3.1%) but did not start at ss, because the short-top diode lifts ng
+0.17 V at 20 pA and turns the leaker off before the core regenerates; moving the leaker's source
+restarts it but leaks 100 to 230 pA at ff and 70 C. Attempt two: 0.3u/10u legs of twenty units
+cut gm_hot at ff to 7.9% but left the spread at 7.3% and slowed start_dip at ss to 0.97 ms. Not
+fixed yet.
+
+**Fast-hot rise of gm.** gm rises 12.6% from 27 to 70 C at ff_1v32_70c. With gate current off in a
+copy of the models the rise stays near 10%: it comes mostly from the NMOS legs, which carry 4 to 5%
+more than the diode leg there, the leaker and the injector's off current. Not fixed yet.
+
 ## Transconductor (np_gm)
+
+**Rebuilt in range, with equal drain voltages.** The doublet is now 24 identical stacks of eight
+0.25u/10u NMOS (10:2 units a pair), both sides loaded by equal PMOS diodes, and the output taken
+through a PMOS and an NMOS mirror; the built-in offset fell from −3.8 mV to −0.05 mV at
+ff_1v32_70c. The mend adds about 3 nA and 3 µVrms.
+
+**Mirrors losing current to gate leakage.** Narrow lv NMOS leak about 6 pA/µm² of gate at ff and
+70 C, ten times a 1 µm wide device, and the first mirrors lost 3 to 6% of their current. The sink
+and tail bottoms are wide (1u) with little gate area, and the PMOS mirrors small.
+
+**Diodes out of saturation at ff and 70 C.** A long lv NMOS at about 1 nA needs less than 0.1 V of
+VGS there. The sink and tails are stacked-diode cascodes with short tops that keep the halo
+threshold, so the bottoms see equal drain voltages; the tail bottoms run at twice the sink's
+current density.
+
+**gm read as noise.** A point-to-point derivative over 0.5 mV read the solver's 0.2 pA of scatter
+as several percent of gm. The gm benches take central differences over 4 mV (8 mV in gm_temp).
+
+**Step run of 14 minutes.** The first in-range cut had 752 devices; it is down to 484.
+
+**Devices dropped by xschem.** Two instances drawn at the same coordinates made xschem drop
+devices and exit with code 10. Instances are spread, and every net is checked to have at least
+two pins.
+
+## Transconductor, first cut
 
 **Tails 30% high.** The tails carried 1.95 nA in place of 1.5 nA, and gm0 was 33 nS. The single
 diode sat at 0.1 V against 0.5 V on the tails, and these devices change their current by 5 to 30%
