@@ -15,8 +15,7 @@ xphi_n phi_n_gate phi_n DVDD VSS sg13g2_buf_1
 xphib phib_gate phib DVDD VSS sg13g2_buf_1
 xphib_n phib_n phib DVDD VSS sg13g2_inv_1
 
-* estimated wire loads; the whole-filter benches simulate the schematics (see the pending list)
-cw_ota ota VSS 15f
+* estimated wire loads outside the drawn core
 cw_cap cap VSS 20f
 cw_out out VSS 10f
 cw_in in VSS 10f

@@ -134,14 +134,21 @@ is mended in layout/devices.tcl or the cell's script.
 ## Benches and measurements
 
 **Whole-filter transients stop at the phase edges.** With the in-range transconductor (484
-devices) and the matched buffers, the step transient stops with 'timestep too small' at a phase
+devices) and the matched buffers, the step transient stopped with 'timestep too small' at a phase
 edge from the generator: at ss_1v08_0c on the schematic (node in, 11.2 µs), and at tt in every
 run on the drawn cells' extraction (phase nodes phi_n and phib, from 0.11 to 13.9 ms). Neither
-reltol 1e-3, 20 fF of wire on the phase lines, 5 ns phase edges nor rshunt cleared it. Not fixed
-yet: the step at ss_1v08_0c and the extracted view are open items. The same run also showed that
-these transients cost about seven times what the first cut did (1,070 s of analysis for the 22 ms
-step at tt), so the offset record was shortened to 4.5 ms (fit from 0.5 ms over 4 ms) and the
-offset rows at the corners run outside CI.
+reltol 1e-3, 20 fF of wire on the phase lines, 5 ns phase edges nor rshunt cleared it. Two causes
+were found in short runs of the same decks. The default abstol of 1 pA was coarser than the
+transconductor's own output current (25 pA per millivolt of input), so the accepted points
+carried current errors that the next step could not resolve; with abstol 1e-15 and chgtol 1e-17
+the ss_1v08_0c run passed its first edges. The extracted runs still stopped in the middle of the
+bench's 2 ns phase ramps, where the dac_bridge output is integrated step by step; with 1 ps or
+100 ps ramps and with 20 ns ramps they ran through 1.5 ms windows that had stopped before, and the whole step then ran at all three corners. The [spice] options are now reltol 1e-3, abstol
+1e-15, chgtol 1e-17 and gear, and the bench's phases have 100 ps edges, as a logic output has,
+before the IP's own kit drivers. The whole-filter benches now simulate the extracted core at every
+corner. The same runs showed that these transients cost about seven times what the first cut did
+(about 900 to 1,100 s of analysis for the 22 ms step), so the offset record was shortened to
+4.5 ms (fit from 0.5 ms over 4 ms) and the offset rows at the corners run outside CI.
 
 **Time reversal in the Icarus co-simulation.** The first step bench stopped with 'time reversal
 in Icarus Shim VPI' about 240 times. When a generator output fell inside an analog step, d_cosim
