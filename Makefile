@@ -56,7 +56,8 @@ step: all
 	@echo "step: whole filter on transistors at tt, a 22 ms transient on the extracted core with the generator in Icarus; about 15 minutes on one core"
 	signoff sim $(CONFIG) step --corner tt
 
-# Crossings of the ranges, once outside CI; the logs go to build/crossings
+# Crossings of the ranges, once outside CI; the logs go to build/crossings and the record to
+# doc/crossings.md, missed rows included
 CROSSINGS := crossings/crossings.toml
 CROSS_EDGES := ss_1v32_0c,ff_1v08_70c,ss_1v08_0c_bcs,ff_1v32_70c_wcs
 CROSS_SKEW := sf_1v08_0c,sf_1v08_70c,fs_1v08_0c,fs_1v08_70c
@@ -64,12 +65,13 @@ CROSS_FC := ff_1v32_0c_bcs,ss_1v08_70c_wcs
 
 crossings: all
 	@mkdir -p build/crossings
-	set -o pipefail; signoff sim $(CROSSINGS) gm gm_temp stab_out stab_hold ron start --samples 0 \
+	-set -o pipefail; signoff sim $(CROSSINGS) gm gm_temp stab_out stab_hold ron start --samples 0 \
 	  --corner $(CROSS_EDGES) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
-	set -o pipefail; signoff sim $(CROSSINGS) start start_release ron --samples 0 \
+	-set -o pipefail; signoff sim $(CROSSINGS) start start_release ron --samples 0 \
 	  --corner $(CROSS_SKEW) --out build/crossings/skew 2>&1 | tee build/crossings/skew.log
-	set -o pipefail; signoff sim $(CROSSINGS) step --samples 0 \
+	-set -o pipefail; signoff sim $(CROSSINGS) step --samples 0 \
 	  --corner $(CROSS_FC),$(CROSS_EDGES) --out build/crossings/step 2>&1 | tee build/crossings/step.log
+	$(PYTHON) analysis/crossings_table.py --runs build/crossings --out doc/crossings.md
 
 # Offset sigma at the slow and fast corners and with the track phase doubled, outside CI
 offset-records: all

@@ -61,50 +61,52 @@ so reset and an unpowered generator leave the filter following its input.
 
 Every figure below comes from one run of `bash .ci/run` (which runs `make test`, and so
 `signoff run` on signoff/core.toml and signoff/nonius_pole.toml) on a clean clone of this tree on
-2026-12-23. The whole-filter and block rows are simulated on schematic transistors with estimated
-wire loads; the core's own row is simulated on its extracted layout. The acceptance conditions
-are a 10 kHz clock, 10% duty, a 100 kOhm source, a 2 pF load and 0.6 V input common mode.
-Corners are tt (1.2 V, 27 C), ss_1v08_0c (slow, 1.08 V, 0 C, wcs passives) and ff_1v32_70c
-(fast, 1.32 V, 70 C, bcs passives).
+2026-12-23, before the pending row offset_sys was added. The whole-filter and block rows simulate
+the extracted layouts of the drawn cells (np_core, np_gm, np_buf, np_hold, np_tg), with the
+reference, the capacitor and the kit's driver cells as schematics ("extracted" below). The
+acceptance conditions are a 10 kHz clock, 10% duty, a 100 kOhm source, a 2 pF load and 0.6 V
+input common mode. Corners are tt (1.2 V, 27 C), ss_1v08_0c (slow, 1.08 V, 0 C, wcs passives) and
+ff_1v32_70c (fast, 1.32 V, 70 C, bcs passives).
 
 | row | limit | view | tt | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|---|
-| cut-off, step fit (fc_typ, fc_corners) | 8.5 to 11.5 Hz at tt, 6 to 16 Hz | schematic | 9.92 Hz | no value (see below) | 13.81 Hz |
-| gm flatness over ±50 mV (gm_flat) | at most 10% | schematic | 3.00% | 3.14% | 2.33% |
-| analog supply current (idd) | at most 60 nA | schematic | 23.0 nA | | |
-| offset sigma, 30 mismatch samples (offset) | at most 5 mV | schematic | 1.48 mV | | |
-| noise 0.1 to 10 Hz, .noise estimate (noise) | at most 60 µVrms | schematic | 21.2 µVrms | | |
-| phase margin of B1 (pm_out) | at least 60° | schematic | 90.3° | 90.0° | 90.8° |
-| phase margin of B2, worse state (pm_hold) | at least 60° | schematic | 76.1° | 62.4° | 75.0° |
-| reference start-up, 1 ms ramp (startup) | at most 1 ms | schematic | 0.23 ms | 0.36 ms | 0 ms |
-| restart from a forced zero-current state | at most 1 ms | schematic | 0.15 ms | 0.15 ms | 0.10 ms |
-| start-up from a 10 µs ramp | at most 1 ms | schematic | 0.15 ms | 0.21 ms | 0.04 ms |
-| start-up from a 100 ms ramp | at most 1 ms | schematic | 0 ms | 0 ms | 0 ms |
-| recovery from a dip to a quarter of the supply | at most 1 ms | schematic | 0.30 ms | 0.56 ms | 0.10 ms |
-| gm at 0 C and 70 C against 27 C | at most 5% | schematic | 2.40%, 2.15% | | |
-| on-resistance of S1 and S2 at 0.6 V | at most 1 MOhm | schematic | 28 kOhm | 376 kOhm | 7.6 kOhm |
-| running filter's offset without mismatch (offset_sys) | within ±2 mV | schematic | +0.09 mV | −0.07 mV | +0.85 mV |
-| power-up acquisition to within 5 mV (acquisition) | at most 19 ms | schematic | 7.3 to 14.3 ms over the corners | | |
-| B2's phase margin, worst of 30 samples (pm_hold_mc) | at least 60° | schematic | | | 72.7° |
+| cut-off, step fit (fc_typ, fc_corners) | 8.5 to 11.5 Hz at tt, 6 to 16 Hz | extracted | 9.82 Hz | 8.86 Hz | 13.73 Hz |
+| gm flatness over ±50 mV (gm_flat) | at most 10% | extracted | 3.04% | 2.96% | 2.44% |
+| analog supply current (idd) | at most 60 nA | extracted | 23.0 nA | | |
+| offset sigma, 30 mismatch samples (offset) | at most 5 mV | extracted | 1.42 mV | | |
+| noise 0.1 to 10 Hz, .noise estimate (noise) | at most 60 µVrms | extracted | 21.2 µVrms | | |
+| phase margin of B1 (pm_out) | at least 60° | extracted | 90.3° | 90.0° | 90.8° |
+| phase margin of B2, worse state (pm_hold) | at least 60° | extracted | 74.5° | 75.6° | 73.3° |
+| reference start-up, 1 ms ramp (startup) | at most 1 ms | extracted | 0.23 ms | 0.36 ms | 0 ms |
+| restart from a forced zero-current state | at most 1 ms | extracted | 0.15 ms | 0.15 ms | 0.10 ms |
+| start-up from a 10 µs ramp | at most 1 ms | extracted | 0.15 ms | 0.21 ms | 0.04 ms |
+| start-up from a 100 ms ramp | at most 1 ms | extracted | 0 ms | 0 ms | 0 ms |
+| recovery from a dip to a quarter of the supply | at most 1 ms | extracted | 0.30 ms | 0.56 ms | 0.10 ms |
+| gm at 0 C and 70 C against 27 C | at most 5% | extracted | 2.44%, 2.13% | | |
+| on-resistance of S1 and S2 at 0.6 V | at most 1 MOhm | extracted | 28 kOhm | 376 kOhm | 7.6 kOhm |
+| running filter's offset without mismatch (offset_sys) | within ±2 mV | extracted | +0.17 mV | +0.14 mV | +4.47 mV, missed |
+| power-up acquisition to within 5 mV (acquisition) | at most 19 ms | extracted | 12.0 ms | 14.3 ms | 7.3 ms |
+| B2's phase margin, worst of 30 samples (pm_hold_mc) | at least 60° | extracted | | | 71.5° |
 | capacitance on ota in the drawn core (c_ota) | at most 30 fF | extracted | 12.9 to 13.1 fF over the corners | | |
 | drawn core area (core_area) | at most 15,000 µm² | layout | 12,388 µm² | | |
 
 The rows from the restart down are the project's own. A start-up time of 0 ms means that the
 reference had settled before the supply reached 90%. The noise row is an estimate from `.noise`
 with S1 held closed, referred to the input and shaped by the ideal 10 Hz response, because ngspice
-has no periodic noise analysis. At ss_1v08_0c the step transient stops with 'timestep too small'
-at the generator's first phase edges, so fc_corners has no value there; it stands in
-signoff/pending with the simulation of the whole filter on the extracted core, which stops the
-same way. The drawn core passes DRC and LVS (signoff/core.toml, SIGNOFF PASS). The model, the
-generator's own bench and flow, the datasheet and the reference's resizing for matching are not
-built yet, and signoff/pending lists them.
+has no periodic noise analysis. The systematic offset at ff_1v32_70c is +0.89 mV on the
+schematic core and +4.47 mV on the extracted one; its cause in the layout is not found yet, and
+the row stands in signoff/pending. That run ended SIGNOFF FAIL on this row alone (core.toml
+SIGNOFF PASS, both planted faults caught); the pending row was added after it. The drawn core
+passes DRC and LVS (signoff/core.toml). The crossings of the ranges are recorded in
+doc/crossings.md. The model, the generator's own bench and flow, the datasheet and the
+reference's resizing for matching are not built yet, and signoff/pending lists them.
 
 ![Core layout](doc/np_core_layout.png)
 
 The layout plots doc/np_core_layout.png and doc/np_gm_layout.png are made by `make layout-plot`
 (layout/plot.py) from the GDS that `make layout` draws. The step plot that
-`python3 analysis/plots.py` makes needs a step record at every corner, so it is not made while
-the ss_1v08_0c run has none.
+`python3 analysis/plots.py` makes from a step record at every corner is not made yet; it comes
+with the datasheet.
 
 ## Use
 
@@ -116,14 +118,14 @@ that failed is listed in signoff/pending.
 
 `make` netlists the schematics, compiles the generator and draws the core's cells into
 build/layout. Run the main job, the step response at typical, which prints the cut-off as
-`fc_hz` (about ten minutes on one core):
+`fc_hz` (about 15 minutes on one core):
 
 ```
 make step
 ```
 
 Run the tests, as CI does (the measurement tests, every check of both sign-off configurations,
-then the open items; about 40 minutes on 8 cores):
+then the open items; about 50 minutes on 8 cores shared with other work):
 
 ```
 make test

@@ -144,10 +144,14 @@ carried current errors that the next step could not resolve; with abstol 1e-15 a
 the ss_1v08_0c run passed its first edges. The extracted runs still stopped in the middle of the
 bench's 2 ns phase ramps, where the dac_bridge output is integrated step by step; with 1 ps or
 100 ps ramps and with 20 ns ramps they ran through 1.5 ms windows that had stopped before, and the whole step then ran at all three corners. The [spice] options are now reltol 1e-3, abstol
-1e-15, chgtol 1e-17 and gear (at tt the extracted step gave 9.819 Hz in 883 s of analysis with
+1e-14, chgtol 1e-17 and gear (at tt the extracted step gave 9.819 Hz in 883 s of analysis with
 reltol 1e-3 and 9.832 Hz in 2,156 s with 1e-4), and the bench's phases have 100 ps edges, as a logic output has,
 before the IP's own kit drivers. The whole-filter benches now simulate the extracted core at every
-corner. The same runs showed that these transients cost about seven times what the first cut did
+corner. The current tolerance is 1e-14 rather than 1e-15 because the planted start-up fault, whose
+reference sits at zero current with femtoamperes in its branches, stopped at ss_1v08_0c with
+1e-15 (on vhold's ammeter at the release, and on vgm's with reltol 1e-4) and ran through with
+1e-14 and 1e-13, showing 8.05 ms. The two start decks that need 1e-15 (start_fast and
+start_slow, on g4 at ss_1v08_0c) keep their own line. The same runs showed that these transients cost about seven times what the first cut did
 (about 900 to 1,100 s of analysis for the 22 ms step), so the offset record was shortened to
 4.5 ms (fit from 0.5 ms over 4 ms) and the offset rows at the corners run outside CI.
 
