@@ -155,6 +155,17 @@ start_slow, on g4 at ss_1v08_0c) keep their own line. The same runs showed that 
 (about 900 to 1,100 s of analysis for the 22 ms step), so the offset record was shortened to
 4.5 ms (fit from 0.5 ms over 4 ms) and the offset rows at the corners run outside CI.
 
+**Systematic offset of the drawn core at the fast corner.** On the extracted core the running
+filter's offset without mismatch is +4.47 mV at ff_1v32_70c, against +0.89 mV on the schematic core
+with the same tolerances (+0.17 and +0.14 mV at tt and ss_1v08_0c). The track-mode offset stays
+at 0.12 mV, so the extra charge comes with the clocking. Not fixed yet; the cause is not found. A
+suspect that has not been checked is ota's 1.2 fF of wire coupling to the phi_n gate line with no
+matching coupling to phi.
+
+**Phase-edge stop at one crossing.** The step at ss_1v08_70c_wcs (a crossing run outside CI)
+stopped with 'timestep too small' on phi_n at 2.11 ms, with the tolerances and 100 ps edges that
+carry every other step run through. Not fixed yet.
+
 **Time reversal in the Icarus co-simulation.** The first step bench stopped with 'time reversal
 in Icarus Shim VPI' about 240 times. When a generator output fell inside an analog step, d_cosim
 shortened that step to the output's time, and when ngspice then cut the shortened step again it
