@@ -5,15 +5,8 @@ import csv
 import pathlib
 import sys
 
-# run folder under build/crossings, and the command that made it
-RUNS = {
-    "blocks": "signoff sim crossings/crossings.toml gm gm_temp stab_out stab_hold ron start --samples 0 "
-              "--corner ss_1v32_0c,ff_1v08_70c,ss_1v08_0c_bcs,ff_1v32_70c_wcs",
-    "skew": "signoff sim crossings/crossings.toml start start_release ron --samples 0 "
-            "--corner sf_1v08_0c,sf_1v08_70c,fs_1v08_0c,fs_1v08_70c",
-    "step": "signoff sim crossings/crossings.toml step --samples 0 "
-            "--corner ff_1v32_0c_bcs,ss_1v08_70c_wcs,ss_1v32_0c,ff_1v08_70c,ss_1v08_0c_bcs,ff_1v32_70c_wcs",
-}
+# run folders under build/crossings, in the order of the make target
+RUNS = ("blocks", "skew", "step")
 
 
 def read_values(path):
@@ -40,7 +33,7 @@ def section(name, folder):
     values = read_values(folder / name / "spec" / "values.csv")
     lines = verdicts(folder / f"{name}.log")
     corners = sorted({corner for row in values.values() for corner in row})
-    out = [f"## {name}", "", "```", RUNS[name], "```", ""]
+    out = [f"## {name}", "", f"Run `{name}` of `make crossings` (its command is in the Makefile).", ""]
     out.append("| row | " + " | ".join(corners) + " |")
     out.append("|---|" + "---|" * len(corners))
     for row, cells in values.items():

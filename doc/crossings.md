@@ -6,9 +6,7 @@ schematics, as are the kit's driver cells. A missing value is a run that gave no
 
 ## blocks
 
-```
-signoff sim crossings/crossings.toml gm gm_temp stab_out stab_hold ron start --samples 0 --corner ss_1v32_0c,ff_1v08_70c,ss_1v08_0c_bcs,ff_1v32_70c_wcs
-```
+Run `blocks` of `make crossings` (its command is in the Makefile).
 
 | row | ff_1v08_70c | ff_1v32_70c_wcs | ss_1v08_0c_bcs | ss_1v32_0c |
 |---|---|---|---|---|
@@ -36,9 +34,7 @@ row ron_s2, met on the schematic: 375.855 kOhm (at most 1000) at ss_1v08_0c_bcs;
 
 ## skew
 
-```
-signoff sim crossings/crossings.toml start start_release ron --samples 0 --corner sf_1v08_0c,sf_1v08_70c,fs_1v08_0c,fs_1v08_70c
-```
+Run `skew` of `make crossings` (its command is in the Makefile).
 
 | row | fs_1v08_0c | fs_1v08_70c | sf_1v08_0c | sf_1v08_70c |
 |---|---|---|---|---|
@@ -58,9 +54,7 @@ row ron_s2, met on the schematic: 84.0176 kOhm (at most 1000) at fs_1v08_0c; 4 v
 
 ## step
 
-```
-signoff sim crossings/crossings.toml step --samples 0 --corner ff_1v32_0c_bcs,ss_1v08_70c_wcs,ss_1v32_0c,ff_1v08_70c,ss_1v08_0c_bcs,ff_1v32_70c_wcs
-```
+Run `step` of `make crossings` (its command is in the Makefile).
 
 | row |  |
 |---|
