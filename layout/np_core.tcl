@@ -89,10 +89,13 @@ set wiring {
     ibn_hold {xb2 ibn}
 }
 
-# The switches' ports share rows, so each leaves its cell on metal3 first, to a row of its own
+# The switches' ports share rows, so each leaves its cell on metal3 first, to a row of its own.
+# ota's stubs (xs1 a, xs2 b) run beside a supply stub and the phase stubs beside cap and hold:
+# a phase stub beside ota put about 1 fF of one phase, and 0.2 fF of its complement, onto ota,
+# a charge that the switch's state splits unequally between the edges and d*gm turns into offset.
 set jogs {
-    xs1 {en {0 0.9} en_n {0 1.7} VSS {0 -0.9} VDD {0 -1.7} a {0 2.5} b {0 -2.5}}
-    xs2 {en {0 -0.9} en_n {0 -1.7} VSS {0 0.9} VDD {0 1.7} a {0 2.5} b {0 -2.5}}
+    xs1 {en {0 -0.9} en_n {0 -1.7} VSS {0 0.9} VDD {0 1.7} a {0 2.5} b {0 -2.5}}
+    xs2 {en {0 0.9} en_n {0 1.7} VSS {0 -0.9} VDD {0 -1.7} a {0 2.5} b {0 -2.5}}
 }
 
 # From a port up to metal3. A metal1 port gets a narrow tall via pad, as the gate contacts

@@ -156,11 +156,19 @@ start_slow, on g4 at ss_1v08_0c) keep their own line. The same runs showed that 
 4.5 ms (fit from 0.5 ms over 4 ms) and the offset rows at the corners run outside CI.
 
 **Systematic offset of the drawn core at the fast corner.** On the extracted core the running
-filter's offset without mismatch is +4.47 mV at ff_1v32_70c, against +0.89 mV on the schematic core
-with the same tolerances (+0.17 and +0.14 mV at tt and ss_1v08_0c). The track-mode offset stays
-at 0.12 mV, so the extra charge comes with the clocking. Not fixed yet; the cause is not found. A
-suspect that has not been checked is ota's 1.2 fF of wire coupling to the phi_n gate line with no
-matching coupling to phi.
+filter's offset without mismatch was +4.47 mV at ff_1v32_70c, against +0.89 mV on the schematic core
+with the same tolerances (+0.17 and +0.14 mV at tt and ss_1v08_0c). The track-mode offset stayed
+at 0.12 mV, so the extra charge came with the clocking. Cause: in the core's wiring the metal4
+stub of ota from each switch ran 1.4 µm from the stub of that switch's PMOS gate phase (phi_n,
+phib_n) and twice as far from its NMOS gate phase, so the extraction gave ota 1.27 fF to phi_n
+against 0.24 fF to phi (1.25 and 0.19 fF for the hold switch). A complementary pair only cancels
+when it couples equally; the net 1 fF times 1.32 V is about 1.4 fC an edge, split unequally
+between the edges by the switch's state, and the gm of 31 nS at d = 0.1 and 100 µs turns 1.4 fC a
+period into about 4.4 mV. Fix: the switches' stubs were reordered (layout/np_core.tcl), so that
+ota's stubs run beside a supply stub and the phase stubs beside cap and hold. The extraction
+now gives ota 0.15 / 0.12 fF to phi / phi_n and 0.10 / 0.10 fF to phib / phib_n, and the offset
+without mismatch is +0.72 mV at ff_1v32_70c and +0.29 mV at tt (`signoff sim` offset bench,
+--samples 0, extracted core).
 
 **Phase-edge stop at one crossing.** The step at ss_1v08_70c_wcs (a crossing run outside CI)
 stopped with 'timestep too small' on phi_n at 2.11 ms, with the tolerances and 100 ps edges that
