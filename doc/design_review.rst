@@ -115,9 +115,10 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        output-side units ran with a drain voltage equal to their gate-source voltage.
      - Medium
      - Both doublet sides diode-set by equal PMOS mirror inputs, the output taken through a PMOS
-       and an NMOS mirror.
+       and an NMOS mirror. In the drawn core, ota's wire stubs run beside supply stubs, so that
+       each phase and its complement couple equally onto ota.
      - Own row offset_sys at every corner (at most 2 mV).
-     - On the schematic core offset_sys is +0.09, −0.07 and +0.85 mV at tt, ss_1v08_0c and ff_1v32_70c. On the extracted core (the CI run in the README) it is +0.17 and +0.14 mV at tt and ss_1v08_0c but +4.47 mV at ff_1v32_70c, missed; the layout's share is not found yet (pending: offset_sys). The mend costs about 3 nA of supply and 3 µVrms of noise.
+     - On the schematic core offset_sys is +0.09, −0.07 and +0.85 mV at tt, ss_1v08_0c and ff_1v32_70c. On the first drawn core it was +4.47 mV at ff_1v32_70c, from 1 fF more coupling of ota to phi_n than to phi; with the stubs reordered the extracted core gives +0.29, +0.17 and +0.72 mV (`signoff sim` offset bench, no mismatch). The mend costs about 3 nA of supply and 3 µVrms of noise.
    * - R11
      - The doublet could not be drawn in common centroid: each pair had one narrow unit against
        five wide ones, and a point-symmetric set of five needs the narrow unit at its centre.

@@ -84,7 +84,7 @@ ff_1v32_70c (fast, 1.32 V, 70 C, bcs passives).
 | recovery from a dip to a quarter of the supply | at most 1 ms | extracted | 0.30 ms | 0.56 ms | 0.10 ms |
 | gm at 0 C and 70 C against 27 C | at most 5% | extracted | 2.44%, 2.13% | | |
 | on-resistance of S1 and S2 at 0.6 V | at most 1 MOhm | extracted | 28 kOhm | 376 kOhm | 7.6 kOhm |
-| running filter's offset without mismatch (offset_sys) | within ±2 mV | extracted | +0.17 mV | +0.14 mV | +4.47 mV, missed |
+| running filter's offset without mismatch (offset_sys) | within ±2 mV | extracted | +0.29 mV | +0.17 mV | +0.72 mV |
 | power-up acquisition to within 5 mV (acquisition) | at most 19 ms | extracted | 12.0 ms | 14.3 ms | 7.3 ms |
 | B2's phase margin, worst of 30 samples (pm_hold_mc) | at least 60° | extracted | | | 71.5° |
 | capacitance on ota in the drawn core (c_ota) | at most 30 fF | extracted | 12.9 to 13.1 fF over the corners | | |
