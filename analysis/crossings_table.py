@@ -5,8 +5,12 @@ import csv
 import pathlib
 import sys
 
-# run folders under build/crossings, in the order of the make target
-RUNS = ("blocks", "skew", "step")
+# run folders under build/crossings, in the order of the make target, with the benches each runs
+RUNS = {
+    "blocks": ("gm", "gm_temp", "stab_out", "stab_hold", "ron", "start"),
+    "skew": ("start", "start_release", "ron"),
+    "step": ("step",),
+}
 
 
 def read_values(path):
@@ -29,17 +33,50 @@ def verdicts(path):
     return lines
 
 
-def section(name, folder):
+def run_figures(path, benches):
+    """Figures that each run printed, from the log's lines 'BENCH CORNER: name=value, ...', as
+    {bench: {corner: {name: value}}}. signoff leaves a row out of values.csv at every corner when
+    one corner gave no value, so these lines are the record of the runs that did."""
+    figures = {}
+    for line in open(path):
+        head, colon, rest = line.partition(": ")
+        words = head.split()
+        if not colon or len(words) != 2 or words[0] not in benches:
+            continue
+        for item in rest.strip().split(", "):
+            key, equals, value = item.partition("=")
+            if not equals or not key or not value:
+                raise ValueError(f"{path}: unreadable figure {item!r} in: {line.strip()}")
+            figures.setdefault(words[0], {}).setdefault(words[1], {})[key] = value
+    return figures
+
+
+def section(name, folder, benches):
     values = read_values(folder / name / "spec" / "values.csv")
     lines = verdicts(folder / f"{name}.log")
-    corners = sorted({corner for row in values.values() for corner in row})
+    figures = run_figures(folder / f"{name}.log", benches)
+    if not values and not figures:
+        raise ValueError(f"{folder / name}: no row values and no run figures")
     out = [f"## {name}", "", f"Run `{name}` of `make crossings` (its command is in the Makefile).", ""]
-    out.append("| row | " + " | ".join(corners) + " |")
-    out.append("|---|" + "---|" * len(corners))
-    for row, cells in values.items():
-        unit = next(iter(cells.values()))[1]
-        out.append(f"| {row} ({unit}) | " + " | ".join(cells.get(c, ("no value",))[0] for c in corners) + " |")
+    if values:
+        corners = sorted({corner for row in values.values() for corner in row})
+        out.append("| row | " + " | ".join(corners) + " |")
+        out.append("|---|" + "---|" * len(corners))
+        for row, cells in values.items():
+            unit = next(iter(cells.values()))[1]
+            out.append(f"| {row} ({unit}) | " + " | ".join(cells.get(c, ("no value",))[0] for c in corners) + " |")
+    else:
+        out.append("signoff wrote no row values for this run (a corner that gives no value leaves its rows out).")
     out += ["", "signoff's lines on each row:", "", "```"] + lines + ["```", ""]
+    for bench, by_corner in sorted(figures.items()):
+        corners = sorted(by_corner)
+        keys = list(dict.fromkeys(key for corner in corners for key in by_corner[corner]))
+        out += [f"Figures printed by each `{bench}` run that ended:", ""]
+        out.append("| figure | " + " | ".join(corners) + " |")
+        out.append("|---|" + "---|" * len(corners))
+        for key in keys:
+            out.append(f"| {key} | " + " | ".join(by_corner[c].get(key, "no value") for c in corners) + " |")
+        out.append("")
     return out
 
 
@@ -59,7 +96,7 @@ def main(argv=None):
             print(f"crossings_table: unknown run {name}", file=sys.stderr)
             return 1
         try:
-            text += section(name, folder)
+            text += section(name, folder, RUNS[name])
         except (OSError, ValueError) as error:
             print(f"crossings_table: {error}", file=sys.stderr)
             return 1
