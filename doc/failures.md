@@ -172,7 +172,10 @@ without mismatch is +0.72 mV at ff_1v32_70c and +0.29 mV at tt (`signoff sim` of
 
 **Phase-edge stop at one crossing.** The step at ss_1v08_70c_wcs (a crossing run outside CI)
 stopped with 'timestep too small' on phi_n at 2.11 ms, with the tolerances and 100 ps edges that
-carry every other step run through. Not fixed yet.
+carry every other step run through. After the core's stubs were reordered (the offset note
+above), the same run went through: 8.54 Hz (`signoff sim crossings/crossings.toml step --corner
+ss_1v08_70c_wcs`, extracted core). The stop's cause was not found: the changed wiring changed the
+solver's steps, so the same kind of stop may come back at another corner or layout.
 
 **Time reversal in the Icarus co-simulation.** The first step bench stopped with 'time reversal
 in Icarus Shim VPI' about 240 times. When a generator output fell inside an analog step, d_cosim
