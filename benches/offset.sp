@@ -19,6 +19,11 @@ rsrc src in 100k
 xip vdd 0 dvdd in out phi_n phib nonius_pole
 cload out 0 2p
 
+* A guess for the operating point, which it reaches from here by gmin stepping. Without it one
+* mismatch sample at ss_1v08_0c failed every stepping method, and ngspice's transient fallback
+* left the 40 pF empty (out at 17 mV), so that run recorded an acquisition, not an offset.
+.nodeset v(out)=0.6 v(xip.cap)=0.6
+
 .include $ROOT/netlist/nonius_pole.spice
 .include $ROOT/netlist/np_core.spice
 
