@@ -39,21 +39,60 @@ current moved from 1.52 to 1.44 nA at tt.
 start_fast and start_slow at ss_1v08_0c stopped on the PMOS gate line. The start decks now set
 abstol 1e-15 and chgtol 1e-17.
 
-**gm0 spread over mismatch not yet within 3%.** Over 30 samples gm0 spreads 5.8% at tt, 6.9% at
-ss_1v08_0c and 4.1% at ff_1v32_70c; the transconductor alone, ideally biased, spreads 1.3 to 1.6%.
-At ss the reference's pair gives 4.2%, its NMOS legs 4.5%, the self-cascode 2.1% and the output
-leg 2.3%; its current moves about 6% for each millivolt of pair offset. Enlarging the devices
-raises gate leakage, which at about 6 pA/µm² for narrow NMOS at ff and 70 C drives the current up
-there. Attempt one: stacked-diode NMOS legs as in np_gm, K = 10 and an 11/32 self-cascode, held
-I/T within about ±4% (gm_hot 3.1%) but did not start at ss, because the short-top diode lifts ng
+**gm0 spread over mismatch.** Over 30 samples gm0 spread 5.8% at tt, 6.9% at ss_1v08_0c and
+4.1% at ff_1v32_70c; the transconductor alone, ideally biased, spreads 1.3 to 1.6%. Runs of the
+reference alone at ss_1v08_0c, with mismatch on one group of devices at a time, gave 4.4% from
+the diode of the pair, 0.6% from its K side, 3.7% and 3.5% from NMOS legs a and b, 0.1% from leg
+c, 2.1% from the self-cascode and 2.4% from the outputs. The outputs copied the diode, a single
+2u/4u device in weak inversion, so its offset reached them twice: through the core (2.9% per mV at
+ss) and through the copy itself (about 3% per mV). The ratio of legs a and b reached them the same
+way, in full through the copy and again through VDD − x. That voltage was only UT ln 16, 66 to
+89 mV, because the K side's body sat on VDD, and the smaller it is the harder the current follows
+any error in it.
+
+Attempt one: stacked-diode NMOS legs as in np_gm, K = 10 and an 11/32 self-cascode, held I/T
+within about ±4% (gm_hot 3.1%) but did not start at ss, because the short-top diode lifts ng
 0.17 V at 20 pA and turns the leaker off before the core regenerates; moving the leaker's source
 restarts it but leaks 100 to 230 pA at ff and 70 C. Attempt two: 0.3u/10u legs of twenty units
-cut gm_hot at ff to 7.9% but left the spread at 7.3% and slowed start_dip at ss to 0.97 ms. Not
-fixed yet.
+cut gm_hot at ff to 7.9% but left the spread at 7.3% and slowed start_dip at ss to 0.97 ms.
 
-**Fast-hot rise of gm.** gm rises 12.6% from 27 to 70 C at ff_1v32_70c. With gate current off in a
-copy of the models the rise stays near 10%: it comes mostly from the NMOS legs, which carry 4 to 5%
-more than the diode leg there, the leaker and the injector's off current. Not fixed yet.
+Attempt three: the leg bottoms widened alone to 0.5u and 1u (ten 10u units). The reference alone
+spread 7.2% and 9.5% at ss, and its I/T at ff rose 16% and 22% from 27 to 70 C. Nothing was
+gained, because the legs' ratio still reached the outputs in full, and wide long NMOS leak more
+gate current for their length (about 1 pA per µm of length at 1 µm width against 0.55 pA at
+0.15 µm, ff and 70 C).
+
+Attempt four: the outputs copy the K side in place of the diode, each a set of eight 4u/4u units
+sourced from x like the K side's eight, so the diode's offset and the a-to-b leg ratio reach them
+only through VDD − x. The diode became sixteen 4u/4u units in series (K = 64) and the
+self-cascode's bottom was shortened for the outputs' current through it. The reference alone
+spread 2.5%, 2.9% and 1.7% at tt, ss and ff; the self-cascode (2.4%) and leg b (2.0%) then led.
+
+Attempt five: K = 128 (the diode sixteen units in series), and the K side and the outputs in
+their own well on x, so VDD − x = n UT ln 128, 154 mV at tt, and the current moves 1.4% per mV
+at tt and 1.65% at ss, against 2.5 and 2.9% before. The self-cascode was built of 0.3u/9u units
+(22 below, 48 above) and the leg bottoms of twenty 0.3u/10u units. On the gm bench over 30
+samples gm0 spread 1.8%, 2.0% and 1.8% at tt, ss_1v08_0c and ff_1v32_70c, and gm_temp stayed
+within 2% at every corner, but the reference no longer started from the 1 ms ramp: no start by
+5 ms at tt and 1.8 ms at ss. Four times the self-cascode's gate area held gs near VDD through the
+ramp, the K side stayed off, and the sense copy of the diode still beat the leaker at a few tens
+of picoamperes, so the injector stopped early. A sense copied from x turns off with the K side,
+but can rise no higher than x, so the injector then leaked about 0.3 nA into ng at ff and 70 C.
+
+Attempt six, the mend: the self-cascode is back to 0.15u/9u units (12 below, 24 above,
+rho = 3.5), the sense is a 0.15u/10u device, a quarter of the unit current, and the leaker is
+2u/1u, so the sense loses to the leak until the K side conducts. The reference alone spreads
+about 1.9%, 2.2% and 1.3% at tt, ss and ff. On the gm bench over 30 samples gm0 spreads 2.5%,
+2.8% and 1.8% at tt, ss_1v08_0c and ff_1v32_70c, and gm0 is 24.76 nS at tt without mismatch
+(24.58 nS before).
+
+**Fast-hot rise of gm.** gm rose 12.6% from 27 to 70 C at ff_1v32_70c. With gate current off in a
+copy of the models the rise stayed near 10%: it came mostly from the NMOS legs, which carried 4 to
+5% more than the diode leg there, the leaker and the injector's off current. The same mend cures
+it: the a-to-b error from the legs' gate current now reaches the outputs only through VDD − x, at
+about a third of the weight. gm_temp now gives a cold departure of 2.1%, 2.3% and 0.5% and a hot
+departure of 2.1%, 3.4% and 2.6% at tt, ss_1v08_0c and ff_1v32_70c. The start-up dip case is
+the closest row: 0.99 ms at tt.
 
 ## Transconductor (np_gm)
 
