@@ -5,6 +5,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 CONFIG := signoff/nonius_pole.toml
+# cores for the runs outside CI (crossings, offset records)
+JOBS ?= $(shell nproc)
 
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/np_*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
@@ -66,17 +68,17 @@ CROSS_FC := ff_1v32_0c_bcs,ss_1v08_70c_wcs
 crossings: all
 	@mkdir -p build/crossings
 	-set -o pipefail; signoff sim $(CROSSINGS) gm gm_temp stab_out stab_hold ron start --samples 0 \
-	  --corner $(CROSS_EDGES) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	  --corner $(CROSS_EDGES) -j $(JOBS) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
 	-set -o pipefail; signoff sim $(CROSSINGS) start start_release ron --samples 0 \
-	  --corner $(CROSS_SKEW) --out build/crossings/skew 2>&1 | tee build/crossings/skew.log
+	  --corner $(CROSS_SKEW) -j $(JOBS) --out build/crossings/skew 2>&1 | tee build/crossings/skew.log
 	-set -o pipefail; signoff sim $(CROSSINGS) step --samples 0 \
-	  --corner $(CROSS_FC),$(CROSS_EDGES) --out build/crossings/step 2>&1 | tee build/crossings/step.log
+	  --corner $(CROSS_FC),$(CROSS_EDGES) -j $(JOBS) --out build/crossings/step 2>&1 | tee build/crossings/step.log
 	$(PYTHON) analysis/crossings_table.py --runs build/crossings --out doc/crossings.md
 
 # Offset sigma at the slow and fast corners and with the track phase doubled, outside CI
 offset-records: all
 	@mkdir -p build/records
-	set -o pipefail; signoff sim records/offset.toml offset --out build/records/offset 2>&1 | tee build/records/offset.log
+	set -o pipefail; signoff sim records/offset.toml offset -j $(JOBS) --out build/records/offset 2>&1 | tee build/records/offset.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests
