@@ -42,7 +42,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        the four gate lines; every deck prints the four gate voltages at its operating point.
      - Gate voltages in every deck that starts from an operating point; offset with the track
        phase doubled.
-     - Every deck that starts from an operating point prints S1 closed and S2 open there. The doubled-track offset run is written (records/offset.toml) but not run yet (pending: review_R3).
+     - Every deck that starts from an operating point prints S1 closed and S2 open there. The doubled-track offset (row offset_track2 of records/offset.toml, `make offset-records`, extracted core, run on the tree of commit 0184640 with the earlier reference) has a sigma of 1.43 mV over 30 samples against 1.41 mV with the normal track phase: the operating point leaves no mark.
    * - R4
      - The start-up row timed the capacitor slewing (about 5 ms), and a reference stuck at zero
        current was "within 5% of its final current" at once.
