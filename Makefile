@@ -14,7 +14,7 @@ GENERATOR := build/rtl/np_dutygen.vvp
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/np_*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists rtl layout layout-plot step test pytest signoff crossings offset-records clean
+.PHONY: all netlists rtl layout layout-plot step test pytest signoff crossings crossings-again offset-records clean
 
 all: netlists rtl layout
 
@@ -74,6 +74,14 @@ crossings: all
 	-set -o pipefail; signoff sim $(CROSSINGS) step --samples 0 \
 	  --corner $(CROSS_FC),$(CROSS_EDGES) -j $(JOBS) --out build/crossings/step 2>&1 | tee build/crossings/step.log
 	$(PYTHON) analysis/crossings_table.py --runs build/crossings --out doc/crossings.md
+
+# The step again at the crossings in AGAIN (commas between them), where a run of `make crossings`
+# gave no value; the record then holds both runs
+crossings-again: all
+	@test -n "$(AGAIN)" || { echo "crossings-again: name the corners in AGAIN"; exit 1; }
+	-set -o pipefail; signoff sim $(CROSSINGS) step --samples 0 --corner $(AGAIN) -j $(JOBS) \
+	  --out build/crossings/step_again 2>&1 | tee build/crossings/step_again.log
+	$(PYTHON) analysis/crossings_table.py --runs build/crossings --out doc/crossings.md blocks skew step step_again
 
 # Offset sigma at the slow and fast corners and with the track phase doubled, outside CI
 offset-records: all

@@ -33,12 +33,14 @@ def test_log_without_row_lines_fails(tmp_path):
 def test_runs_that_ended_are_kept_when_values_are_empty(tmp_path):
     write_run(tmp_path, "step", "",
               "step ff_a: op_out=0.57, fc_hz=12.21\nstep ss_b: op_out=0.58, fc_hz=8.96\n"
+              "step ss_c: ngspice had not finished after 30 minutes (patience = 3 triples it)\n"
               "row fc_typ, not measured: 1 of 3 runs gave no value: at ss_c\n")
     out = tmp_path / "crossings.md"
     assert crossings_table.main(["--runs", str(tmp_path), "--out", str(out), "step"]) == 0
     text = out.read_text()
     assert "| fc_hz | 12.21 | 8.96 |" in text
     assert "| figure | ff_a | ss_b |" in text
+    assert "patience" not in text.split("| figure |")[1]
 
 
 def test_no_values_and_no_figures_fails(tmp_path):
