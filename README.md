@@ -30,7 +30,7 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 
 | block | file | what it is |
 |---|---|---|
-| np_iref | xschem/np_iref.sch | self-biased nanoamp reference with a self-cascode MOSFET in place of the resistor, and its start-up; three 1.5 nA outputs |
+| np_iref | xschem/np_iref.sch | self-biased nanoamp reference, a K = 128 weak-inversion pair over a self-cascode MOSFET in place of the resistor, outputs copied from the pair's K side for matching, and its start-up; three outputs of about 1.4 nA |
 | np_gm | xschem/np_gm.sch | multi-tanh doublet, two NMOS weak-inversion pairs at 5:1 width, PMOS mirror output |
 | np_buf | xschem/np_buf.sch | B1, one-stage unity-gain buffer driving the output |
 | np_hold | xschem/np_hold.sch | B2, two-stage unity-gain buffer with Miller compensation, low output impedance |
@@ -132,9 +132,10 @@ make test
 ```
 
 Two longer records run outside CI, and write their logs under build/: `make crossings` runs each
-block's shortest bench at the crossings of the ranges (crossings/crossings.toml), and
-`make offset-records` the offset sigma at the slow and fast corners and with the track phase
-doubled (records/offset.toml).
+block's shortest bench at the crossings of the ranges (crossings/crossings.toml) and writes
+doc/crossings.md (`make crossings-again AGAIN=corner,...` runs the step again where a crossing gave
+no value), and `make offset-records` the offset sigma at the slow and fast corners and with the
+track phase doubled (records/offset.toml). `JOBS=N` sets their cores.
 
 ## Layout of the repository
 
