@@ -108,7 +108,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        drain sensitivity cut; the buffers' bias copies enlarged.
      - Own rows gm0_sigma (30 samples, every corner), gm_cold and gm_hot at every corner,
        pm_hold_mc (30 samples at ff_1v32_70c).
-     - Done on the schematic reference with the extracted transconductor. The reference's outputs copy the K side of its pair (eight 4u/4u units sourced from x) instead of the diode, K = 128 with the K side's body on x, so the diode's offset and the legs' ratio reach the outputs only through VDD − x (154 mV at tt); six attempts are in the failure notes. gm0 sigma over 30 samples is 2.5%, 2.8% and 1.8% at tt, ss_1v08_0c and ff_1v32_70c (was 5.8, 6.9 and 4.1%); gm_cold and gm_hot are at most 3.4% at every corner (gm_hot at ff was 12.6%) (`signoff sim` gm and gm_temp runs; the CI run in the README repeats them as rows gm0_sigma, gm_cold and gm_hot). B2's bias copies are resized: pm_hold_mc at least 71.5° over 30 samples at ff_1v32_70c. The mend costs about 0.1 nA.
+     - Partly done. B2's bias copies are resized: pm_hold_mc at least 71.5° over 30 samples at ff_1v32_70c. The reference in this design is not resized: gm0's sigma is 5.8%, 6.9% and 4.1% at tt, ss_1v08_0c and ff_1v32_70c over 30 samples and gm rises 12.6% at ff from 27 to 70 C; rows gm0_sigma, gm_cold and gm_hot now run at every corner, and gm0_sigma and gm_hot stand in the pending list. A sixth attempt (outputs copied from the pair's K side, K = 128 with its body on x; branch reference-k128) gives 2.5%, 2.8% and 1.8% and gm_hot at most 3.4% on the schematic, but slows the whole-filter step past CI's run time at ss_1v08_0c, so it is not in this design (pending: matching_R9).
    * - R10
      - The running filter's systematic offset was +1.6 mV at tt and about +4.4 mV at
        ff_1v32_70c without mismatch, larger than the mismatch sigma, because the doublet's

@@ -30,7 +30,7 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 
 | block | file | what it is |
 |---|---|---|
-| np_iref | xschem/np_iref.sch | self-biased nanoamp reference, a K = 128 weak-inversion pair over a self-cascode MOSFET in place of the resistor, outputs copied from the pair's K side for matching, and its start-up; three outputs of about 1.4 nA |
+| np_iref | xschem/np_iref.sch | self-biased nanoamp reference with a self-cascode MOSFET in place of the resistor, and its start-up; three 1.5 nA outputs |
 | np_gm | xschem/np_gm.sch | multi-tanh doublet, two NMOS weak-inversion pairs at 5:1 width, PMOS mirror output |
 | np_buf | xschem/np_buf.sch | B1, one-stage unity-gain buffer driving the output |
 | np_hold | xschem/np_hold.sch | B2, two-stage unity-gain buffer with Miller compensation, low output impedance |
@@ -93,10 +93,13 @@ ff_1v32_70c (fast, 1.32 V, 70 C, bcs passives).
 The rows from the restart down are the project's own. A start-up time of 0 ms means that the
 reference had settled before the supply reached 90%. The noise row is an estimate from `.noise`
 with S1 held closed, referred to the input and shaped by the ideal 10 Hz response, because ngspice
-has no periodic noise analysis. The systematic offset at ff_1v32_70c is +0.89 mV on the
-schematic core and +4.47 mV on the extracted one; its cause in the layout is not found yet, and
-the row stands in signoff/pending. That run ended SIGNOFF FAIL on this row alone (core.toml
-SIGNOFF PASS, both planted faults caught); the pending row was added after it. The drawn core
+has no periodic noise analysis. The offset_sys row is from later `signoff sim` runs of the offset
+bench (no mismatch, extracted core), after the core's wiring was changed: that CI run had
++4.47 mV at ff_1v32_70c, from ota's unequal coupling to a phase and its complement, and ended
+SIGNOFF FAIL on that row alone (core.toml SIGNOFF PASS, both planted faults caught). The rows
+gm0_sigma (5.8%, 6.9% and 4.1% sigma/mean over 30 samples, schematic reference) and gm_hot at
+ff_1v32_70c (12.65%) are missed and stand in signoff/pending; the failure notes give the
+reference attempts. The drawn core
 passes DRC and LVS (signoff/core.toml). The crossings of the ranges are recorded in
 doc/crossings.md. The model, the generator's own bench and flow, the datasheet and the
 reference's resizing for matching are not built yet, and signoff/pending lists them.

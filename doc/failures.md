@@ -86,6 +86,12 @@ about 1.9%, 2.2% and 1.3% at tt, ss and ff. On the gm bench over 30 samples gm0 
 2.8% and 1.8% at tt, ss_1v08_0c and ff_1v32_70c, and gm0 is 24.76 nS at tt without mismatch
 (24.58 nS before).
 
+Attempt six taken back out. With it the whole-filter step ran slower (1221 s at tt against 883 s)
+and at ss_1v08_0c ran past the 30 minutes a run is given in CI, and the planted start-up fault
+left the reference dead at ss, which the start-up measurement reports as no value rather than a
+failed row. It is kept on branch reference-k128 until the step runs within its time and the
+fault's measurement gives a figure; this design keeps the earlier reference. Not fixed yet.
+
 **Fast-hot rise of gm.** gm rose 12.6% from 27 to 70 C at ff_1v32_70c. With gate current off in a
 copy of the models the rise stayed near 10%: it came mostly from the NMOS legs, which carried 4 to
 5% more than the diode leg there, the leaker and the injector's off current. The same mend cures
@@ -208,6 +214,16 @@ ota's stubs run beside a supply stub and the phase stubs beside cap and hold. Th
 now gives ota 0.15 / 0.12 fF to phi / phi_n and 0.10 / 0.10 fF to phib / phib_n, and the offset
 without mismatch is +0.72 mV at ff_1v32_70c and +0.29 mV at tt (`signoff sim` offset bench,
 --samples 0, extracted core).
+
+**An acquisition recorded as an offset.** In the offset records at ss_1v08_0c, one of 30 mismatch
+samples gave −529 mV. Its operating point had failed gmin and source stepping, and ngspice's
+transient fallback had left the 40 pF nearly empty (out at 17 mV), so the 4.5 ms run recorded the
+start of an acquisition at 10% duty. Fix: the offset bench gives the operating point a guess,
+out and cap at 0.6 V, from which that sample converges by gmin stepping (out 0.598 V); the
+solution is the same circuit's, and tt without mismatch moved from +0.29 to +0.20 mV, within the
+solver's tolerances. After the fix, on the new reference, one other sample at ss_1v08_0c
+(sample 19) still fell back to the transient operating point and then stopped with 'timestep too
+small' on phi_n at 0.17 ms. Not fixed yet.
 
 **Phase-edge stop at one crossing.** The step at ss_1v08_70c_wcs (a crossing run outside CI)
 stopped with 'timestep too small' on phi_n at 2.11 ms, with the tolerances and 100 ps edges that
