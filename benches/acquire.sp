@@ -20,9 +20,15 @@ cload out 0 2p
 .include $ROOT/netlist/nonius_pole.spice
 .include $ROOT/netlist/np_core.spice
 
+* use KLU, because Sparse can spend most of a run re-pivoting
+.options klu
+
 .control
 save v(vdd) v(in) v(out) v(xip.cap)
+* restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
+set xtrtol=7
 tran 5u 32m 0 5u uic
+rusage all
 
 set wr_singlescale
 set wr_vecnames
@@ -30,6 +36,5 @@ let supply = v(vdd)
 let input = v(in)
 let output = v(out)
 wrdata acquire.dat supply input output
-rusage time
 .endc
 .end

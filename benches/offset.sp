@@ -27,10 +27,15 @@ cload out 0 2p
 .include $ROOT/netlist/nonius_pole.spice
 .include $ROOT/netlist/np_core.spice
 
+* use KLU, because Sparse can spend most of a run re-pivoting
+.options klu
+
 .control
 save v(out) v(src) v(xip.phi) v(xip.phi_n_gate) v(xip.phib_gate) v(xip.phib_n)
+* restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
+set xtrtol=7
 tran 5u 4.5m 0 5u
-rusage time
+rusage all
 
 * gate voltages at the operating point (track)
 let op_phi = v(xip.phi)[0]

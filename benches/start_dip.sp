@@ -11,9 +11,15 @@ xref vdd 0 ibn_gm ibn_out ibn_hold np_iref
 vsrc src 0 pwl(0 0.6 1m 0.6 1.01m 0.15 2m 0.15 2.01m 0.6)
 .include consumers.inc
 
+* use KLU, because Sparse can spend most of a run re-pivoting
+.options klu
+
 .control
 save v(vdd) i(vref) i(vgm) i(vout) i(vhold) v(phi) v(phi_n_gate) v(phib_gate) v(phib_n)
+* restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
+set xtrtol=7
 tran 2u 7m 0 5u
+rusage all
 
 * gate voltages at the operating point (generator in reset: track)
 let op_phi = v(phi)[0]

@@ -23,9 +23,15 @@ rforce_n force_n_drive force_n 10k
 xclamp_p xref.g4 force_n vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 m=1
 xclamp_n xref.ng force 0 0 sg13_lv_nmos w=0.15u l=10u ng=1 m=1
 
+* use KLU, because Sparse can spend most of a run re-pivoting
+.options klu
+
 .control
 save v(force_n) i(vref) i(vgm) i(vout) i(vhold) v(xref.sense) v(phi) v(phi_n_gate) v(phib_gate) v(phib_n)
+* restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
+set xtrtol=7
 tran 5u 31m 0 20u
+rusage all
 
 * gate voltages at the operating point (generator in reset: track)
 let op_phi = v(phi)[0]

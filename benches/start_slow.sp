@@ -15,9 +15,15 @@ xref vdd 0 ibn_gm ibn_out ibn_hold np_iref
 vsrc src 0 pwl(0 0 100m 0.6)
 .include consumers.inc
 
+* use KLU, because Sparse can spend most of a run re-pivoting
+.options klu
+
 .control
 save v(vdd) i(vref) i(vgm) i(vout) i(vhold)
+* restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
+set xtrtol=7
 tran 10u 105m 0 50u uic
+rusage all
 
 * currents for the post script
 let event = v(vdd)
