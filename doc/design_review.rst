@@ -75,7 +75,24 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - The master clock runs inside the Icarus wrapper; the offset bench extrapolates an
        exponential fit of period means over a short run.
      - One tt step run with its CPU time and time points per period recorded.
-     - The clock runs inside Icarus. On the extracted core the 22 ms step takes 883 to 1,115 s of analysis over the corners (reltol 1e-3; 2,156 s at tt with 1e-4, 0.13% apart in cut-off); the offset record was shortened to 4.5 ms (about 190 s a sample) and the corner offset rows moved outside CI to keep CI's time.
+     - The clock runs inside Icarus. With any XSPICE device ngspice cuts trtol from 7 to 1 for the
+       whole circuit, and its default Sparse solver re-pivots; every transient deck now sets
+       `set xtrtol=7` and `.options klu` (R15). Three runs of the 22 ms step at tt on the extracted
+       core with the earlier reference (`signoff sim signoff/nonius_pole.toml step --corner tt`,
+       one ngspice thread each, on 8 shared cores):
+
+       ============================  ==========  ==========  ===========  ============  ========
+       settings                      analysis s  points      points a     factor time   fc (Hz)
+                                                             period       (s)
+       ============================  ==========  ==========  ===========  ============  ========
+       trtol 1 (XSPICE), Sparse      963         52,579      239          60.2          9.8162
+       xtrtol 7, Sparse              336         19,648      89           19.7          9.8154
+       xtrtol 7, KLU (the benches)   304         19,586      89           11.6          9.8112
+       ============================  ==========  ==========  ===========  ============  ========
+
+       Both lines together cut the run to a third. The cut-off moves by −0.051%, just outside the
+       0.05% that the change was to stay within: xtrtol alone moves it by −0.008% and KLU by a
+       further −0.043%, both well inside the 0.13% that reltol 1e-4 against 1e-3 moves it.
    * - R8
      - A plain NMOS self-cascode reference gives I proportional to T^-0.4 with this kit's
        mobility, so gm moves +14% and −17% over 0 to 70 C, and a fast-cold or slow-hot crossing
