@@ -92,3 +92,20 @@ def fit_exponential(t, y, tau_guess, spread=100.0):
     final = weights[0] * scale + y.mean()
     swing = weights[1] * scale * math.exp(t[0] / tau)
     return final, swing, tau, at_bound
+
+
+def high_pulses(time, value):
+    """Rise and fall times of each whole pulse above the middle of value's range, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    middle = (value.max() + value.min()) / 2
+    high = value > middle
+    crossings = np.flatnonzero(high[1:] != high[:-1])
+    moments = time[crossings] + (middle - value[crossings]) * (time[crossings + 1] - time[crossings]) / (
+        value[crossings + 1] - value[crossings])
+    rising = high[crossings + 1]
+    # Drop a pulse cut by either end of the record
+    if len(moments) and not rising[0]:
+        moments, rising = moments[1:], rising[1:]
+    if len(moments) % 2:
+        moments, rising = moments[:-1], rising[:-1]
+    return moments[0::2], moments[1::2]

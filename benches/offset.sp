@@ -12,7 +12,13 @@ vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
 * input at the acceptance common mode through the source resistance
-vsrc src 0 0.6
+* A 10 mV doublet, up for 1 ms and down for 1 ms from 1.05 ms after the release, moves the output
+* by a known 0.6 mV, so the record pins the running loop's time constant; the source ends where
+* it began. Edges fall midway between the charge windows.
+.param doublet = 10m
+vsrc src 0 pwl(0 0.6 {t_track + 1.05m} 0.6 {t_track + 1.051m} {0.6 + doublet}
++ {t_track + 2.05m} {0.6 + doublet} {t_track + 2.051m} {0.6 - doublet}
++ {t_track + 3.05m} {0.6 - doublet} {t_track + 3.051m} 0.6)
 rsrc src in 100k
 
 * filter and load
@@ -51,6 +57,6 @@ echo "track_offset_mv = $&track_offset_mv"
 
 set wr_singlescale
 set wr_vecnames
-wrdata offset.dat v(out) v(src)
+wrdata offset.dat v(out) v(src) v(xip.phi)
 .endc
 .end
