@@ -1,6 +1,7 @@
 """Reference start-up time"""
 
 import argparse
+import collections
 import os
 import sys
 
@@ -11,6 +12,12 @@ UNIT_NA = 1.5
 BRANCHES = ("core", "gm", "out", "hold")
 BAND = 0.05
 TAIL = 0.05
+# A record must run longer than this after the event, so that the lower bound of a reference
+# that never starts exceeds the start-up rows' 1 ms.
+RECORD_MS = 1.0
+
+Startup = collections.namedtuple(
+    "Startup", "t_ms times finals event_ms settled_ms unstarted")
 
 
 class StartupError(Exception):
@@ -87,32 +94,47 @@ def settle_time(time, values, final):
     return settled
 
 
+def design_currents(core_na=CORE_NA, unit_na=UNIT_NA):
+    return {"core": core_na, "gm": unit_na, "out": unit_na, "hold": unit_na}
+
+
 def startup(table, core_na=CORE_NA, unit_na=UNIT_NA):
     """Return the worst time after the event and each branch's, in ms, the
-    final currents in nA, the event time and the last settling time in ms."""
+    final currents in nA, the event time and the last settling time in ms, and
+    the branches that ended below a quarter of their design currents.
+
+    A reference with such a branch has not started by the end of the record:
+    its worst time is then the lower bound from the event to the record's end.
+    """
     time = table["time"]
     start = event_time(time, table["event"])
-    design = {"core": core_na, "gm": unit_na, "out": unit_na, "hold": unit_na}
-    times = {}
+    span_ms = (time[-1] - start) * 1e3
+    if span_ms <= RECORD_MS:
+        raise StartupError(
+            f"the record ends {span_ms:.3g} ms after the event, not more than "
+            f"{RECORD_MS:g} ms: too short to bound a start")
+    design = design_currents(core_na, unit_na)
     finals = {}
+    for branch in BRANCHES:
+        finals[branch] = tail_mean(time, table[branch] * 1e9)
+    unstarted = {branch: finals[branch] for branch in BRANCHES
+                 if finals[branch] < 0.25 * design[branch]}
+    if unstarted:
+        return Startup(span_ms, {}, finals, start * 1e3, None, unstarted)
+
+    times = {}
     absolute = {}
     for branch in BRANCHES:
         values = table[branch] * 1e9
-        final = tail_mean(time, values)
-        finals[branch] = final
-        if final < 0.25 * design[branch]:
-            raise StartupError(
-                f"branch {branch} ends at {final:.3g} nA, below a quarter of "
-                f"its design current {design[branch]:.3g} nA: not started")
         try:
-            check_steady(time, values, final)
-            settled = settle_time(time, values, final)
+            check_steady(time, values, finals[branch])
+            settled = settle_time(time, values, finals[branch])
         except StartupError as error:
             raise StartupError(f"branch {branch}: {error}")
         times[branch] = max(0.0, settled - start) * 1e3
         absolute[branch] = settled * 1e3
     worst = max(times.values())
-    return worst, times, finals, start * 1e3, max(absolute.values())
+    return Startup(worst, times, finals, start * 1e3, max(absolute.values()), {})
 
 
 def main(argv=None):
@@ -133,17 +155,25 @@ def main(argv=None):
     print(f"startup: reading {path}", file=sys.stderr)
     try:
         table = read_table(path)
-        worst, times, finals, start, settled = startup(table, args.core_na, args.unit_na)
+        result = startup(table, args.core_na, args.unit_na)
     except StartupError as error:
         print(f"startup: no value: {error}", file=sys.stderr)
         return 1
 
+    design = design_currents(args.core_na, args.unit_na)
     for branch in BRANCHES:
-        print(f"t_{branch}_ms = {times[branch]:.6g}")
-        print(f"final_{branch}_na = {finals[branch]:.6g}")
-    print(f"event_ms = {start:.6g}")
-    print(f"settled_ms = {settled:.6g}")
-    print(f"t_ms = {worst:.6g}")
+        if branch in result.times:
+            print(f"t_{branch}_ms = {result.times[branch]:.6g}")
+        print(f"final_{branch}_na = {result.finals[branch]:.6g}")
+    print(f"event_ms = {result.event_ms:.6g}")
+    if result.unstarted:
+        for branch, final in result.unstarted.items():
+            print(f"startup: t_ms is a lower bound: branch {branch} ended at {final:.3g} nA, "
+                  f"below a quarter of its design current {design[branch]:.3g} nA, "
+                  f"so the reference had not started when the record ended")
+    else:
+        print(f"settled_ms = {result.settled_ms:.6g}")
+    print(f"t_ms = {result.t_ms:.6g}")
     return 0
 
 

@@ -4,6 +4,12 @@ vref vdd 0 pwl(0 0 1m {vdd})
 vana vdda 0 pwl(0 0 1m {vdd})
 vdig dvdd 0 pwl(0 0 1m {dvdd})
 
+* tolerances for picoamp currents
+* With the default 1e-14 current tolerance the slow, cold ramp of the matched reference stops with
+* 'timestep too small' on the diode stack (xref.p1_1) at 0.47 ms, without mismatch and in 25 of 60
+* mismatch samples; with 1e-15 it runs through.
+.option abstol=1e-15 chgtol=1e-17
+
 * reference
 xref vdd 0 ibn_gm ibn_out ibn_hold np_iref
 

@@ -45,18 +45,27 @@ def write(path, table):
 
 
 def test_settled_before_the_event_gives_zero():
-    worst, times, finals, event, _ = startup.startup(record())
-    assert event == pytest.approx(0.9, abs=1e-3)
-    assert worst == 0.0
-    assert finals["gm"] == pytest.approx(1.5, rel=1e-6)
-    assert finals["core"] == pytest.approx(4.5, rel=1e-6)
+    result = startup.startup(record())
+    assert result.event_ms == pytest.approx(0.9, abs=1e-3)
+    assert result.t_ms == 0.0
+    assert result.finals["gm"] == pytest.approx(1.5, rel=1e-6)
+    assert result.finals["core"] == pytest.approx(4.5, rel=1e-6)
+    assert not result.unstarted
 
 
 def test_late_branch_gives_its_known_time():
-    worst, times, _, _, _ = startup.startup(record(gm=lambda t: step_at(t, 1.4e-3, UNIT)))
-    assert times["gm"] == pytest.approx(0.5, abs=2e-3)
-    assert worst == pytest.approx(0.5, abs=2e-3)
-    assert times["out"] == 0.0
+    result = startup.startup(record(gm=lambda t: step_at(t, 1.4e-3, UNIT)))
+    assert result.times["gm"] == pytest.approx(0.5, abs=2e-3)
+    assert result.t_ms == pytest.approx(0.5, abs=2e-3)
+    assert result.times["out"] == 0.0
+    assert not result.unstarted
+
+
+def test_late_start_of_every_branch_gives_its_known_time():
+    late = {name: (lambda level: lambda t: step_at(t, 3.2e-3, level))(level)
+            for name, level in (("core", CORE), ("gm", UNIT), ("out", UNIT), ("hold", UNIT))}
+    result = startup.startup(record(**late))
+    assert result.t_ms == pytest.approx(2.3, abs=2e-3)
 
 
 def test_exponential_settling_gives_tau_ln20():
@@ -66,15 +75,15 @@ def test_exponential_settling_gives_tau_ln20():
     def settling(time):
         return np.where(time > start, UNIT * (1 - np.exp(-(time - start) / tau)), 0.0)
 
-    worst, times, _, _, _ = startup.startup(record(hold=settling))
+    result = startup.startup(record(hold=settling))
     expected = (start + tau * np.log(20) - 0.9e-3) * 1e3
-    assert times["hold"] == pytest.approx(expected, abs=3e-3)
-    assert worst == pytest.approx(expected, abs=3e-3)
+    assert result.times["hold"] == pytest.approx(expected, abs=3e-3)
+    assert result.t_ms == pytest.approx(expected, abs=3e-3)
 
 
 def test_factor_of_two_in_time_is_seen():
-    one, _, _, _, _ = startup.startup(record(gm=lambda t: step_at(t, 1.4e-3, UNIT)))
-    two, _, _, _, _ = startup.startup(record(gm=lambda t: step_at(t, 1.9e-3, UNIT)))
+    one = startup.startup(record(gm=lambda t: step_at(t, 1.4e-3, UNIT))).t_ms
+    two = startup.startup(record(gm=lambda t: step_at(t, 1.9e-3, UNIT))).t_ms
     assert two / one == pytest.approx(2.0, rel=0.01)
 
 
@@ -83,8 +92,8 @@ def test_overshoot_counts_its_last_exit():
         values = step_at(time, 0.2e-3, UNIT)
         return np.where((time > 1.6e-3) & (time < 1.7e-3), 1.2 * UNIT, values)
 
-    worst, times, _, _, _ = startup.startup(record(out=ringing))
-    assert times["out"] == pytest.approx(0.8, abs=2e-3)
+    result = startup.startup(record(out=ringing))
+    assert result.times["out"] == pytest.approx(0.8, abs=2e-3)
 
 
 def test_event_is_the_last_rising_crossing():
@@ -94,9 +103,9 @@ def test_event_is_the_last_rising_crossing():
         return supply
 
     late = record(event=dip, core=lambda t: step_at(t, 2.3e-3, CORE))
-    worst, times, _, event, _ = startup.startup(late)
-    assert event == pytest.approx(2.0, abs=2e-3)
-    assert times["core"] == pytest.approx(0.3, abs=3e-3)
+    result = startup.startup(late)
+    assert result.event_ms == pytest.approx(2.0, abs=2e-3)
+    assert result.times["core"] == pytest.approx(0.3, abs=3e-3)
 
 
 def test_falling_event_gives_no_value():
@@ -107,35 +116,91 @@ def test_falling_event_gives_no_value():
 @pytest.mark.parametrize("first, second", [("gm", "hold"), ("hold", "gm")])
 def test_worst_of_two_branches_in_either_order(first, second):
     table = record(**{first: lambda t: step_at(t, 1.2e-3, UNIT), second: lambda t: step_at(t, 1.6e-3, UNIT)})
-    worst, times, _, _, _ = startup.startup(table)
-    assert times[first] == pytest.approx(0.3, abs=2e-3)
-    assert times[second] == pytest.approx(0.7, abs=2e-3)
-    assert worst == pytest.approx(0.7, abs=2e-3)
+    result = startup.startup(table)
+    assert result.times[first] == pytest.approx(0.3, abs=2e-3)
+    assert result.times[second] == pytest.approx(0.7, abs=2e-3)
+    assert result.t_ms == pytest.approx(0.7, abs=2e-3)
 
 
-def test_flat_zero_branch_gives_no_value(tmp_path, capsys):
-    table = record(out=lambda t: np.zeros_like(t))
-    with pytest.raises(startup.StartupError, match="out"):
-        startup.startup(table)
+def zero(time):
+    return np.zeros_like(time)
+
+
+def lines_of(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_flat_zero_record_gives_its_lower_bound(tmp_path, capsys):
+    table = record(core=zero, gm=zero, out=zero, hold=zero)
+    result = startup.startup(table)
+    end = (STOP - STEP) * 1e3
+    assert result.t_ms == pytest.approx(end - 0.9, abs=2e-3)
+    assert set(result.unstarted) == set(startup.BRANCHES)
     path = tmp_path / "startup.txt"
     write(path, table)
-    assert startup.main(["--file", str(path)]) != 0
-    assert "t_ms" not in capsys.readouterr().out
+    assert startup.main(["--file", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert float(lines_of(out)["t_ms"]) == pytest.approx(end - 0.9, abs=2e-3)
+    assert "t_ms is a lower bound: branch core ended at 0 nA" in out
+    assert "t_core_ms" not in out
+
+
+def test_lower_bound_runs_from_the_last_event():
+    def dip(time):
+        supply = np.full_like(time, 1.2)
+        supply[(time > 1.0e-3) & (time < 2.0e-3)] = 0.3
+        return supply
+
+    result = startup.startup(record(event=dip, core=zero, gm=zero, out=zero, hold=zero))
+    assert result.t_ms == pytest.approx((STOP - STEP) * 1e3 - 2.0, abs=2e-3)
+
+
+def test_lower_bound_exceeds_the_record_limit():
+    result = startup.startup(record(out=zero))
+    assert result.t_ms > startup.RECORD_MS
+
+
+@pytest.mark.parametrize("dead, late", [("out", "hold"), ("hold", "out")])
+def test_one_dead_branch_beside_a_late_one_gives_the_bound(dead, late, capsys, tmp_path):
+    table = record(**{dead: zero, late: lambda t: step_at(t, 1.6e-3, UNIT)})
+    result = startup.startup(table)
+    assert list(result.unstarted) == [dead]
+    assert result.t_ms == pytest.approx((STOP - STEP) * 1e3 - 0.9, abs=2e-3)
+    path = tmp_path / "startup.txt"
+    write(path, table)
+    assert startup.main(["--file", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert f"lower bound: branch {dead} ended" in out
+    assert f"branch {late} ended" not in out
 
 
 @pytest.mark.parametrize("level, started", [(0.3e-9, False), (0.45e-9, True)])
 def test_quarter_of_design_current(level, started):
-    table = record(gm=lambda t: step_at(t, 0.2e-3, level))
+    result = startup.startup(record(gm=lambda t: step_at(t, 0.2e-3, level)))
     if started:
-        startup.startup(table)
+        assert not result.unstarted
+        assert result.t_ms == 0.0
     else:
-        with pytest.raises(startup.StartupError, match="quarter"):
+        assert list(result.unstarted) == ["gm"]
+        assert result.t_ms == pytest.approx((STOP - STEP) * 1e3 - 0.9, abs=2e-3)
+
+
+def test_core_below_a_quarter_gives_the_bound():
+    result = startup.startup(record(core=lambda t: step_at(t, 0.2e-3, 1.0e-9)))
+    assert list(result.unstarted) == ["core"]
+    assert result.finals["core"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("after, accepted", [(1.0e-3, False), (1.05e-3, True)])
+def test_record_must_run_past_the_limit_after_the_event(after, accepted):
+    time = np.arange(0.0, 0.9e-3 + after + STEP / 2, STEP)
+    table = {name: values[: time.size] for name, values in record(out=zero).items()}
+    if accepted:
+        result = startup.startup(table)
+        assert result.t_ms == pytest.approx(after * 1e3, abs=2e-3)
+    else:
+        with pytest.raises(startup.StartupError, match="too short"):
             startup.startup(table)
-
-
-def test_core_below_a_quarter_gives_no_value():
-    with pytest.raises(startup.StartupError, match="core"):
-        startup.startup(record(core=lambda t: step_at(t, 0.2e-3, 1.0e-9)))
 
 
 def test_unsettled_record_gives_no_value():
