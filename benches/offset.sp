@@ -30,6 +30,13 @@ cload out 0 2p
 * left the 40 pF empty (out at 17 mV), so that run recorded an acquisition, not an offset.
 .nodeset v(out)=0.6 v(xip.cap)=0.6
 
+* A sample whose operating point needs ngspice's source stepping runs its transient with gmin from
+* every node to ground: at the default 1 pS about 40 nodes at the capacitor's voltage draw some
+* 23 pA off the 40 pF in hold, and the running offset moved by -8 mV in three of 30 samples at tt.
+* At 1 fS that shunt is a thousandth: sample 27 then gave +1.05 mV after source stepping against
+* +1.06 mV from gmin stepping, and the typical run moved from 0.1877 to 0.1869 mV.
+.option gmin=1e-15
+
 .include $ROOT/netlist/nonius_pole.spice
 .include $ROOT/netlist/np_core.spice
 
