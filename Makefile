@@ -55,7 +55,7 @@ doc/np_gm_layout.png: build/layout/np_gm.gds layout/plot.py
 
 # Step response at typical, the filter's main figure
 step: all
-	@echo "step: whole filter on transistors at tt, a 22 ms transient on the extracted core with the generator in Icarus; about 15 minutes on one core"
+	@echo "step: whole filter on transistors at tt, a 22 ms transient on the extracted core with the generator in Icarus; about 5 minutes on one core"
 	signoff sim $(CONFIG) step --corner tt
 
 # Crossings of the ranges, once outside CI; the logs go to build/crossings and the record to

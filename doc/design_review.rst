@@ -100,7 +100,10 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - Medium
      - A reference shaped so that I/T is flat within ±5% over 0 to 70 C.
      - gm_temp bench at tt (gm within 5% at 0 and 70 C); the crossings once outside CI.
-     - gm at 0 and 70 C within 2.44% and 2.13% of 27 C at tt (extracted np_gm). At the crossings (doc/crossings.md) gm_hot is 12.0% and 12.65% at the two fast-hot cases, missed (pending: crossings, matching_R9); the step cut-off lies between 8.96 and 12.74 Hz over five crossings, and the sixth (ss_1v08_70c_wcs) stopped with 'timestep too small'.
+     - With the reference sized for matching (R9), gm at 0 and 70 C lies within 2.30% and 3.35% of
+       27 C at every corner, and within 2.30% and 3.35% at the four block crossings; the step
+       cut-off lies between 8.60 and 11.47 Hz at all six step crossings (doc/crossings.md, the
+       three `signoff sim` commands of `make crossings` run one after another on this tree).
    * - C1
      - The only start-up run ramps the supply in 1 ms from all-zero nodes, and 1 pF at 1.2 V/ms
        carries about a branch's current, so the ramp alone can kick the loop out of its zero state.
@@ -111,7 +114,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        supply up with the reference forced to zero current and released, a 100 ms ramp and a dip
        to a quarter of the supply, each reaching the design currents within 1 ms.
      - Rows startup_release, startup_slow_ramp, startup_dip and startup_fast_ramp; planted fault
-       startup_injector_open, caught by startup_release.
+       startup_injector_open, caught by the startup row (R16).
      - All four start cases meet 1 ms at every corner (at most 0.56 ms); the planted fault startup_injector_open is caught by startup_release.
    * - R9
      - The cut-off was not robust to mismatch at the corners. Over 30 samples of the reference
@@ -165,3 +168,74 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - One folder, doc/, with the results in this table.
      - Read on landing.
      - Done: doc/ holds every document, and this table the results.
+   * - R15
+     - Every transient with the generator cost about three times what it must, and with the
+       reference sized for matching the whole-filter step at ss_1v08_0c could not finish: with any
+       XSPICE device ngspice cuts trtol from 7 to 1 for the whole circuit, and its Sparse solver
+       spent most of each piece re-pivoting.
+     - High
+     - `set xtrtol=7` before `tran` in every deck that holds d_cosim or a bridge, and
+       `.options klu` in every transient deck (never in a noise deck, where KLU breaks .noise).
+     - The tt step before and after (R7's row); the step at every corner and crossing; CI's wall
+       time.
+     - The tt step fell from 963 to 304 s of analysis and from 239 to 89 points a clock period
+       (R7). With the matched reference the step at the six crossings took 340 to 452 s on 8 shared
+       cores and gave 8.60 to 11.47 Hz (`make crossings`, step part, doc/crossings.md); CI's wall
+       time is in the README. TBD_CI
+   * - R16
+     - On the matched reference the planted start-up fault (injector drain on VDD) leaves the
+       reference dead, and the start-up measurement printed no figure, so the fault was not
+       measured rather than failed.
+     - Medium
+     - A reference with a branch below a quarter of its design current at the record's end fails
+       with a figure: the time from the event to the record's end, printed and named as a lower
+       bound. A record must run more than 1 ms past its event.
+     - tests/test_startup.py (dead records, a dead branch beside a late one in both orders, the
+       last event after a dip, a record too short); the planted fault startup_injector_open.
+     - The fault is caught by the startup row (1 ms ramp): 2.73 ms at tt and at least 4.1 ms at
+       ss_1v08_0c (lower bound; `signoff sim` of the start bench on a patched copy). At
+       ff_1v32_70c leakage alone starts the faulty reference in every start bench (4 µs after the
+       ramp, 0.62 ms after the release), so no start-up row can catch it there. The restart bench
+       no longer carries the fault: with the tolerances that carry every mismatch sample through
+       (R17) the dead reference's run crawls past 9 minutes at tt and stops with 'timestep too
+       small' at ss_1v08_0c.
+   * - R17
+     - Start-up was not checked over mismatch; the release bench stopped with 'timestep too small'
+       in four of 30 samples at ss_1v08_0c at the clamps' turn-on, and on the matched reference
+       the ramp bench stopped at ss_1v08_0c without mismatch and in 25 of 60 samples.
+     - High
+     - Own rows startup_mc and startup_release_mc over 30 fixed-seed samples at ss_1v08_0c and
+       ff_1v32_70c. The bench is mended, not the design: the ramp deck sets abstol 1e-15 as the
+       other start decks do, and the release deck abstol 1e-15 with reltol 1e-4; the release
+       forces from 0.1 to 3.1 ms and records 1.5 ms past the release (31 ms before).
+     - Rows startup_mc and startup_release_mc.
+     - TBD_R17
+   * - R19
+     - The documents named the view "extracted" where signoff names it "on the schematic",
+       because np_iref, np_cap and the kit's driver cells had no layout in those benches.
+     - Low
+     - sg13g2_inv_1 and sg13g2_buf_1 are simulated from the kit's layout with extracted
+       capacitance ([[cell]] with parasitics = "c" and schematic = ""); every figure's view is
+       named as signoff prints it, with the reason.
+     - signoff's table in the CI run; the README and doc/crossings.md read against it.
+     - The ron bench, which holds only np_tg and the drivers, reads "met" (27.99 kOhm at tt);
+       every other row reads "met on the schematic" because the reference and the capacitor are
+       schematics. The README's view column and doc/crossings.md now say so, and the README's
+       figures come from one CI run. TBD_R19
+   * - R23
+     - The offset figure was an ill-conditioned extrapolation: a final value and a free time
+       constant fitted to 4 ms of period means, a quarter of the loop's τ. A change of at most
+       10 µV in the period means moved vos_mv from 0.199 to 0.766 mV at tt.
+     - Medium
+     - The source carries a known 10 mV doublet (up 1 ms, down 1 ms, back) from 1.05 ms after the
+       release, so the record's own swing pins τ; the fit takes the final value, the release's
+       decay, the loop's lag and B1's kick at each source edge. The deck sets gmin to 1 fS, so
+       that a sample whose operating point needs source stepping carries no shunt worth a
+       microvolt (failure notes: a solver shunt recorded as offset).
+     - tests/test_offset_fit.py: a 10 µV constant, drift, bow or ripple of either sign moves the
+       figure by less than 50 µV, with the loop's lag and kick, for a record drifting 10 µV and
+       one drifting 3 mV; τ of 8 and 32 ms recovered; both doublet signs give the same figure; a
+       source without a doublet or with one too small, a swapped source, no running clock, a
+       garbled record and a missing column fail. Rows offset, offset_sys and the offset records
+       re-run.
+     - TBD_R23

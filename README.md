@@ -121,7 +121,7 @@ that failed is listed in signoff/pending.
 
 `make` netlists the schematics, compiles the generator and draws the core's cells into
 build/layout. Run the main job, the step response at typical, which prints the cut-off as
-`fc_hz` (about 15 minutes on one core):
+`fc_hz` (about 5 minutes on one core):
 
 ```
 make step

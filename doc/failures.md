@@ -89,8 +89,18 @@ about 1.9%, 2.2% and 1.3% at tt, ss and ff. On the gm bench over 30 samples gm0 
 Attempt six taken back out. With it the whole-filter step ran slower (1221 s at tt against 883 s)
 and at ss_1v08_0c ran past the 30 minutes a run is given in CI, and the planted start-up fault
 left the reference dead at ss, which the start-up measurement reports as no value rather than a
-failed row. It is kept on branch reference-k128 until the step runs within its time and the
-fault's measurement gives a figure; this design keeps the earlier reference. Not fixed yet.
+failed row. It was kept on branch reference-k128 until the step ran within its time and the
+fault's measurement gave a figure.
+
+Attempt six brought back in. Both causes lay in the simulator and the measurement, not in the
+reference. With any XSPICE device ngspice cuts trtol from 7 to 1, and at ss_1v08_0c its Sparse
+solver spent most of each piece re-pivoting; every transient deck now sets `set xtrtol=7` and
+`.options klu` (see the benches' notes below). The start-up measurement now gives a reference
+that has not started by the end of its record a figure, the time from the event to the record's
+end, named as a lower bound. On this design the gm bench over 30 fixed-seed samples gives gm0 a
+sigma of 1.8% to 2.8% over the three corners (gm0_sigma met, worst 2.78% at ss_1v08_0c), and
+gm_temp a cold departure of at most 2.30% and a hot one of at most 3.35% (`signoff sim
+signoff/nonius_pole.toml gm gm_temp`, schematic reference, extracted np_gm).
 
 **Fast-hot rise of gm.** gm rose 12.6% from 27 to 70 C at ff_1v32_70c. With gate current off in a
 copy of the models the rise stayed near 10%: it came mostly from the NMOS legs, which carried 4 to
@@ -225,6 +235,27 @@ solver's tolerances. After the fix, on the new reference, one other sample at ss
 (sample 19) still fell back to the transient operating point and then stopped with 'timestep too
 small' on phi_n at 0.17 ms. Not fixed yet.
 
+**A solver shunt recorded as offset.** On the reference sized for matching, three of 30 offset
+samples at tt (7, 26 and 27) gave a running offset 8.4 to 8.9 mV below their track offset (−12.77
+against −3.95 mV, −10.74 against −1.89, −7.37 against +0.98), and the sigma rose to 3.53 mV. Those
+three, and only those, had failed gmin stepping and reached the operating point by source stepping.
+Sample 27's operating point was right, but the transient then ran with gmin (1 pS) from every node to
+ground: in a track-only run of sample 27 the reference, B1 and the supply current moved within
+0.5 ms to the circuit's DC solution with gshunt 1e-12 (gs −3.19 mV, ibn_gm −1.2 mV, B1's out−cap
+from −2.19 to −4.88 mV, 0.42 nA more supply current), with gmin 1e-13 the drift was a tenth of
+that, and with reltol 1e-4 or the reference's nodes given as a guess the point came from gmin
+stepping and nothing moved. About 40 nodes sit at the capacitor's voltage (cap, the 20 MIM units'
+inner nodes, the gate nodes of B1's and B2's 18 input devices), so about 23 pA left the 40 pF in
+hold, and d·gm = 2.5 nS turns that into −9 mV; gshunt 1e-12 on the clean nominal gave −8.5 mV,
+and 25.6 GΩ from cap alone moved sample 27 by −9.2 mV running and −0.9 mV in track. It is not the
+circuit's: with the point from gmin stepping the three give −3.80, −1.61 and +1.06 mV (reltol 1e-3
+with the guess; −3.79, −1.61 and +1.06 mV with reltol 1e-4 and no guess), each within 0.3 mV of its
+track offset, and the nominal stays at +0.19 mV. A guess of the reference's nodes carried these
+three through gmin stepping but sent sample 3 to source stepping, and a guess of the bias lines
+alone sample 17, so no guess was kept. Fix: the offset deck sets gmin to 1 fS, which shrinks the
+shunt a thousandfold: sample 27, still by source stepping, then gives +1.05 mV, and the typical
+run moves from 0.1877 to 0.1869 mV (hand runs of the records' decks at tt, extracted core).
+
 **Phase-edge stop at one crossing.** The step at ss_1v08_70c_wcs (a crossing run outside CI)
 stopped with 'timestep too small' on phi_n at 2.11 ms, with the tolerances and 100 ps edges that
 carry every other step run through. After the core's stubs were reordered (the offset note
@@ -248,6 +279,38 @@ the switch to 10% duty was a few microvolts, within the simulator's tolerances o
 three-parameter fit put the time constant beyond any bound. The fit now searches the time constant
 within a factor of ten of the loop's 16 ms and accepts a fit on that bound only where the record
 drifts less than 0.2 mV.
+
+**Start benches on the matched reference.** With the reference sized for matching, the 1 ms ramp
+(start) stopped with 'timestep too small' on the PMOS diode stack (xref.p1_1, 0.47 ms) at
+ss_1v08_0c without mismatch and in 25 of 60 mismatch samples at ss_1v08_0c and ff_1v32_70c, with
+the project's current tolerance of 1e-14. Hand runs of that case: 1e-15 ran through with KLU, and
+reltol 1e-4 without KLU, but reltol 1e-4 with 1e-14 did not. Fix: the ramp deck sets abstol 1e-15
+and chgtol 1e-17, as start_fast and start_slow do; all 60 samples then start, the latest at
+0.21 ms (ss_1v08_0c sample 7).
+
+**Restart bench without an operating point.** The restart bench (start_release) forced the running
+reference to zero current and released it. At ss_1v08_0c some mismatch samples stopped with
+'timestep too small' on the diode stack at the clamps' turn-on: samples 6, 8, 10 and 14 with
+abstol 1e-14, and 3, 8 and 10 with 1e-15. No tolerance tried carried every case through:
+with reltol 1e-4, samples 3, 8 and 10 ran but 5, 15 and 17 stopped, and the planted fault's dead
+reference crawled past 9 minutes at tt; abstol 1e-13, chgtol 1e-14, gshunt 1e-15, backward Euler,
+100 µs clamp edges and the forced state as the operating point left sample 3 stopping; the NMOS
+clamp alone ran sample 3 only with reltol 1e-4, when the fault stopped; abstol 1e-16 with reltol
+1e-4 ran sample 3 in 126 s while the fault crawled. The cause was the operating point, not the
+turn-on: each of the six samples that stopped (3, 8 and 10 with 1e-15; 5, 15 and 17 with reltol
+1e-4) had failed gmin and source stepping and started from ngspice's transient fallback. Fix: the bench
+ramps the supplies from 0 V in 1 ms as the start bench does, with no operating point (uic), forces
+from 1.5 to 4.5 ms and records 1.5 ms past the release; samples 3, 8 and 10 and the typical run
+then restart in 0.342 to 0.356 ms at ss_1v08_0c (hand runs of their decks).
+
+**The planted start-up fault at the fast corner.** With the injector's drain on VDD (planted fault
+startup_injector_open) the matched reference, forced off and released, restarted by leakage alone
+in 0.62 ms at ff_1v32_70c, and from the 1 ms ramp it started 4 µs after the supply reached 90%
+there; at tt and ss_1v08_0c it stayed dead (the ramp gives 2.73 ms and at least 4.1 ms). No start
+case catches this slip at the fast, hot corner, where the reference's leakage does the injector's
+work. The fault is now held by the startup row (1 ms ramp) at tt and ss_1v08_0c. Not fixed: a
+leakage start that hides a missing injector at ff_1v32_70c is a property of the slip, not of a
+bench.
 
 **Switch resistance bench.** The first bench drove both gates of the transmission gate high, so
 only its NMOS conducted, and printed ohms under a name in megohms. It now uses the IP's driver
