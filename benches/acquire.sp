@@ -9,6 +9,11 @@ vrst rst_n_a 0 pwl(0 0 20m 0 20.002m {dvdd})
 vdd vdd 0 pwl(0 0 1m {vdd})
 vdvdd dvdd 0 pwl(0 0 1m {dvdd})
 
+* tolerances for picoamp currents, as in the start-up decks
+* With the default 1e-14 current tolerance the slow, cold ramp of the matched reference stops with
+* 'timestep too small' (reported on phi_n) at 0.47 ms at ss_1v08_0c; with 1e-15 it runs through.
+.option abstol=1e-15 chgtol=1e-17
+
 * input at the acceptance common mode, up with the supply, through the source resistance
 vsrc src 0 pwl(0 0 1m 0.6)
 rsrc src in 100k

@@ -4,9 +4,11 @@ vref vdd 0 pwl(0 0 10u {vdd})
 vana vdda 0 pwl(0 0 10u {vdd})
 vdig dvdd 0 pwl(0 0 10u {dvdd})
 
-* tolerances for picoamp currents
-* With the default 1 pA current tolerance the slow, cold start stops with 'timestep too small' on g4.
-.option abstol=1e-15 chgtol=1e-17
+* tolerances for femtoamp currents
+* With the default 1 pA current tolerance the slow, cold start stopped with 'timestep too small' on
+* g4; with KLU and the reference sized for matching, 1e-15 still stops at ss_1v08_0c on the first
+* node of the diode stack (xref.p1_1); with 1e-16 it runs through.
+.option abstol=1e-16 chgtol=1e-18
 
 * reference
 xref vdd 0 ibn_gm ibn_out ibn_hold np_iref

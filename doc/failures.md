@@ -303,6 +303,20 @@ ramps the supplies from 0 V in 1 ms as the start bench does, with no operating p
 from 1.5 to 4.5 ms and records 1.5 ms past the release; samples 3, 8 and 10 and the typical run
 then restart in 0.342 to 0.356 ms at ss_1v08_0c (hand runs of their decks).
 
+**The other start decks and the acquisition bench at the slow corner.** The first clean-clone CI
+run with the matched reference and the transient settings of R15 (2026-12-24) gave no value at
+ss_1v08_0c for four rows, each stopped with 'timestep too small': startup_fast_ramp on xref.p1_1 at
+9 µs and startup_slow_ramp at 75 ms (both with abstol 1e-15), startup_dip on xref.p1_1 at 0.16 ms,
+before its dip, and acquisition on phi_n at 0.47 ms of the supply ramp (abstol 1e-14). Hand runs of
+those decks: the two ramps ran through with abstol 1e-16 and chgtol 1e-18, with reltol 1e-4, with
+trapezoidal integration or with Sparse in place of KLU. The dip deck began from an operating point
+that ngspice reached only by its transient fallback, and stopped there with abstol 1e-15 or
+1e-16 and with trapezoidal integration. Fix, in the benches alone: the 10 µs and 100 ms ramps set
+abstol 1e-16 and chgtol 1e-18; the dip deck ramps the supplies from 0 V in 1 ms with no operating
+point, as the restart deck does, and dips from 3 to 4 ms (0.856 ms at ss_1v08_0c, `signoff sim`);
+the acquisition deck sets abstol 1e-15 and chgtol 1e-17 as the start decks do (13.54 ms at
+ss_1v08_0c, `signoff sim`).
+
 **The planted start-up fault at the fast corner.** With the injector's drain on VDD (planted fault
 startup_injector_open) the matched reference, forced off and released, restarted by leakage alone
 in 0.62 ms at ff_1v32_70c, and from the 1 ms ramp it started 4 µs after the supply reached 90%
