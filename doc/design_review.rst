@@ -205,9 +205,10 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        the ramp bench stopped at ss_1v08_0c without mismatch and in 25 of 60 samples.
      - High
      - Own rows startup_mc and startup_release_mc over 30 fixed-seed samples at ss_1v08_0c and
-       ff_1v32_70c. The bench is mended, not the design: the ramp deck sets abstol 1e-15 as the
-       other start decks do, and the release deck abstol 1e-15 with reltol 1e-4; the release
-       forces from 0.1 to 3.1 ms and records 1.5 ms past the release (31 ms before).
+       ff_1v32_70c. The benches are mended, not the design: the ramp deck sets abstol 1e-15 and
+       chgtol 1e-17 as the other start decks do; the release deck does the same, starts from a
+       1 ms supply ramp with no operating point, turns the clamps on over 100 µs from 1.5 ms,
+       releases at 4.5 ms with a 10 µs edge and records 1.5 ms past the release.
      - Rows startup_mc and startup_release_mc.
      - TBD_R17
    * - R19
