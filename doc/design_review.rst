@@ -24,7 +24,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - High
      - Tails of about 1.5 nA, with n from a weak-inversion gm/ID bench at the chosen length.
      - gm bench (gm0 within 5% of 25 nS at tt); step bench at tt.
-     - gm0 24.6, 24.4 and 31.0 nS at tt, ss_1v08_0c and ff_1v32_70c on the extracted np_gm; step cut-off 9.82 Hz at tt on the extracted core (`signoff sim` of the gm and step benches).
+     - gm0 24.8, 25.1 and 26.2 nS at tt, ss_1v08_0c and ff_1v32_70c on the extracted np_gm with the reference sized for matching; step cut-off 9.84 Hz at tt on the extracted core (the clean-clone CI run of 2026-12-24 recorded in the README).
    * - R2
      - The step-fit cut-off sat near 11.2 Hz at tt (hold term, the 50 mV step across the gm peak,
        go/gm), and 75 fF on ota reaches 11.5 Hz. ota's routing was in no simulated netlist.
@@ -32,7 +32,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - Cut-off centred at 10 Hz; hold term at most 2% (C_ota at most 30 fF, low-impedance B2); an
        estimated wire load on ota until the core is drawn, then the extracted core.
      - Step bench at tt, on the extracted core once drawn.
-     - The drawn core gives C_ota 12.9 to 13.1 fF (ota_cap bench on the extracted core, every corner). The whole-filter step on the extracted core, with the reference and the capacitor as schematics, gives 9.82 Hz at tt, 8.86 Hz at ss_1v08_0c and 13.74 Hz at ff_1v32_70c (`signoff sim` of the step bench).
+     - The drawn core gives C_ota 12.71 to 12.86 fF (ota_cap bench on the extracted core, every corner). The whole-filter step on the extracted core, with the reference and the capacitor as schematics (signoff: met on the schematic), gives 9.84 Hz at tt, 9.12 Hz at ss_1v08_0c and 11.59 Hz at ff_1v32_70c (the clean-clone CI run of 2026-12-24 recorded in the README).
    * - R3
      - At the operating point d_cosim drives every output 0. With outputs phi, phi_n, phib and
        phib_n that turns on both PMOS halves, so S1 and S2 overlap and the transient starts from a
@@ -42,7 +42,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        the four gate lines; every deck prints the four gate voltages at its operating point.
      - Gate voltages in every deck that starts from an operating point; offset with the track
        phase doubled.
-     - Every deck that starts from an operating point prints S1 closed and S2 open there. The doubled-track offset (row offset_track2 of records/offset.toml, `make offset-records`, extracted core, run on the tree of commit 0184640 with the earlier reference) has a sigma of 1.43 mV over 30 samples against 1.41 mV with the normal track phase: the operating point leaves no mark.
+     - Every deck that starts from an operating point prints S1 closed and S2 open there. The doubled-track offset (row offset_track2 of records/offset.toml, `make offset-records`, extracted core, run on the tree of commit 0184640 with the earlier reference) has a sigma of 1.43 mV over 30 samples against 1.41 mV with the normal track phase: the operating point leaves no mark. With the reference sized for matching and the offset bench of R23 the doubled track gives 1.40 mV (`make offset-records`) against 1.40 mV in CI.
    * - R4
      - The start-up row timed the capacitor slewing (about 5 ms), and a reference stuck at zero
        current was "within 5% of its final current" at once.
@@ -51,7 +51,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        a branch ends below a quarter of its design current.
      - Tests of the start-up measurement; start bench at every corner; 10 µs and 100 ms ramps and
        a dip.
-     - startup 0 to 0.36 ms over the corners; the measurement's flat-zero and late-start tests pass; 10 µs and 100 ms ramps and the dip meet 1 ms at every corner (schematic).
+     - startup 0 to 0.15 ms over the corners; the 10 µs and 100 ms ramps and the dip meet 1 ms at every corner, the dip at tt by 2% (0.98 ms), all in the clean-clone CI run of 2026-12-24 recorded in the README (signoff: met on the schematic). The measurement's flat-zero and late-start tests pass; a reference that has not started now fails with a lower bound (R16).
    * - R5
      - At P = 10000 and D = 1 the hold buffer's output impedance, not d, sets the cut-off (about
        65 mHz against 10 mHz with a one-stage B2 at 11 MOhm).
@@ -115,7 +115,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        to a quarter of the supply, each reaching the design currents within 1 ms.
      - Rows startup_release, startup_slow_ramp, startup_dip and startup_fast_ramp; planted fault
        startup_injector_open, caught by the startup row (R16).
-     - All four start cases meet 1 ms at every corner (at most 0.56 ms); the planted fault startup_injector_open is caught by startup_release.
+     - All four start cases meet 1 ms at every corner in the clean-clone CI run of 2026-12-24 recorded in the README: at most 0.36 ms for the ramps and the restart, and 0.98, 0.86 and 0.30 ms for the dip at tt, ss_1v08_0c and ff_1v32_70c (the reference before its resizing for matching recovered in at most 0.56 ms). The planted fault startup_injector_open is caught by the startup row at tt and ss_1v08_0c (R16); at ff_1v32_70c leakage starts the faulty reference (pending: fault_startup_ff).
    * - R9
      - The cut-off was not robust to mismatch at the corners. Over 30 samples of the reference
        biasing the transconductor, gm at zero input had a sigma of 9.2% at ss_1v08_0c and 4.1% at
@@ -128,7 +128,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        drain sensitivity cut; the buffers' bias copies enlarged.
      - Own rows gm0_sigma (30 samples, every corner), gm_cold and gm_hot at every corner,
        pm_hold_mc (30 samples at ff_1v32_70c).
-     - Partly done. B2's bias copies are resized: pm_hold_mc at least 71.5° over 30 samples at ff_1v32_70c. The reference in this design is not resized: gm0's sigma is 5.8%, 6.9% and 4.1% at tt, ss_1v08_0c and ff_1v32_70c over 30 samples and gm rises 12.6% at ff from 27 to 70 C; rows gm0_sigma, gm_cold and gm_hot now run at every corner, and gm0_sigma and gm_hot stand in the pending list. A sixth attempt (outputs copied from the pair's K side, K = 128 with its body on x; branch reference-k128) gives 2.5%, 2.8% and 1.8% and gm_hot at most 3.4% on the schematic, but slows the whole-filter step past CI's run time at ss_1v08_0c, so it is not in this design (pending: matching_R9).
+     - Done. The reference is sized for matching (outputs copied from the pair's K side, K = 128 with its body on x); with the transient settings of R15 its whole-filter step runs at every corner. In the clean-clone CI run of 2026-12-24 recorded in the README: gm0's sigma/mean over 30 samples is 2.48%, 2.79% and 1.85% at tt, ss_1v08_0c and ff_1v32_70c (gm0 bench); gm moves at most 2.30% at 0 C and 3.35% at 70 C against 27 C at every corner; pm_hold_mc is at least 71.6° over 30 samples at ff_1v32_70c. With the corner cut-offs of 9.12 and 11.59 Hz, 1 ± 3σ of gm0 lies between 8.4 and 12.2 Hz, inside 6 to 16 Hz.
    * - R10
      - The running filter's systematic offset was +1.6 mV at tt and about +4.4 mV at
        ff_1v32_70c without mismatch, larger than the mismatch sigma, because the doublet's
@@ -180,8 +180,9 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        time.
      - The tt step fell from 963 to 304 s of analysis and from 239 to 89 points a clock period
        (R7). With the matched reference the step at the six crossings took 340 to 452 s on 8 shared
-       cores and gave 8.60 to 11.47 Hz (`make crossings`, step part, doc/crossings.md); CI's wall
-       time is in the README. TBD_CI
+       cores and gave 8.60 to 11.47 Hz (`make crossings`, step part, doc/crossings.md). Not met: CI
+       takes 24 min 13 s on 8 cores (the clean-clone CI run of 2026-12-24 recorded in the README), over the 20 minutes aimed at; the mismatch
+       samples of the offset, start-up and B2 rows take most of it.
    * - R16
      - On the matched reference the planted start-up fault (injector drain on VDD) leaves the
        reference dead, and the start-up measurement printed no figure, so the fault was not
@@ -198,7 +199,9 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        ramp, 0.62 ms after the release), so no start-up row can catch it there. The restart bench
        no longer carries the fault: with the tolerances that carry every mismatch sample through
        (R17) the dead reference's run crawls past 9 minutes at tt and stops with 'timestep too
-       small' at ss_1v08_0c.
+       small' at ss_1v08_0c. In the clean-clone CI run of 2026-12-24 recorded in the README the fault
+       is caught by startup: 4.1 ms (lower bound) at ss_1v08_0c, two of the three corners outside
+       the limit.
    * - R17
      - Start-up was not checked over mismatch; the release bench stopped with 'timestep too small'
        in four of 30 samples at ss_1v08_0c at the clamps' turn-on, and on the matched reference
@@ -210,7 +213,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        1 ms supply ramp with no operating point, turns the clamps on over 100 µs from 1.5 ms,
        releases at 4.5 ms with a 10 µs edge and records 1.5 ms past the release.
      - Rows startup_mc and startup_release_mc.
-     - TBD_R17
+     - Every sample gives a figure in the clean-clone CI run of 2026-12-24 recorded in the README: startup_mc at most 0.205 ms (ss_1v08_0c sample 7; 0 ms in all 30 samples at ff_1v32_70c) and startup_release_mc at most 0.361 ms (ss_1v08_0c sample 26; 0.257 to 0.267 ms at ff_1v32_70c). The first such run found four more decks stopping at ss_1v08_0c without mismatch (the 10 µs and 100 ms ramps, the dip and the acquisition); they are mended in the benches alone (failure notes), and the run recorded here gives a figure for every row.
    * - R19
      - The documents named the view "extracted" where signoff names it "on the schematic",
        because np_iref, np_cap and the kit's driver cells had no layout in those benches.
@@ -222,7 +225,7 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
      - The ron bench, which holds only np_tg and the drivers, reads "met" (27.99 kOhm at tt);
        every other row reads "met on the schematic" because the reference and the capacitor are
        schematics. The README's view column and doc/crossings.md now say so, and the README's
-       figures come from one CI run. TBD_R19
+       figures come from one CI run (the clean-clone CI run of 2026-12-24 recorded in the README), where ron_s1 and ron_s2 read "met" (27.99, 375.9 and 7.60 kOhm) and core.toml's c_ota and core_area read "met".
    * - R23
      - The offset figure was an ill-conditioned extrapolation: a final value and a free time
        constant fitted to 4 ms of period means, a quarter of the loop's τ. A change of at most
@@ -239,4 +242,4 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        source without a doublet or with one too small, a swapped source, no running clock, a
        garbled record and a missing column fail. Rows offset, offset_sys and the offset records
        re-run.
-     - TBD_R23
+     - tests/test_offset_fit.py passes. In the clean-clone CI run of 2026-12-24 recorded in the README the offset sigma over 30 samples is 1.40 mV at tt and offset_sys is +0.19, +0.11 and +0.82 mV at tt, ss_1v08_0c and ff_1v32_70c; every sample gave a figure.

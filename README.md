@@ -60,49 +60,62 @@ so reset and an unpowered generator leave the filter following its input.
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` (which runs `make test`, and so
-`signoff run` on signoff/core.toml and signoff/nonius_pole.toml) on a clean clone of this tree on
-2026-12-23, before the pending row offset_sys was added. The whole-filter and block rows simulate
-the extracted layouts of the drawn cells (np_core, np_gm, np_buf, np_hold, np_tg), with the
-reference, the capacitor and the kit's driver cells as schematics ("extracted" below). The
+`signoff run` on signoff/core.toml and signoff/nonius_pole.toml) on a clean clone of this tree
+(commit "Review table: R17's fix names the benches as they are") with an empty HOME, on
+2026-12-24. It ended with exit 0: core SIGNOFF PASS, nonius_pole SIGNOFF OPEN with every failed
+item on the pending list. Its wall time was 24 min 13 s on 8 cores (the spec check 1,231 s, the
+planted faults 143 s), over the 20 minutes that CI is meant to take, with room left for the
+model's bench. Most of it is the mismatch samples; the runs' durations add up to 2,575 s for the
+offset bench (33 runs), 1,508 s for the restart (63), 1,282 s for B2's loop (33) and 1,109 s for
+the 1 ms ramp (63), against 1,072 s for the three steps.
+
+The whole-filter and block rows simulate the extracted layouts of the drawn cells (np_core, np_gm,
+np_buf, np_hold, np_tg) and of the kit's driver cells, with the reference (np_iref) and the
+capacitor (np_cap) as schematics. signoff therefore names those rows "met on the schematic", and
+so does the view column below. The switch rows, whose bench holds only np_tg and the driver cells,
+and the rows of signoff/core.toml (the extracted core alone, and its drawn area) read "met". The
 acceptance conditions are a 10 kHz clock, 10% duty, a 100 kOhm source, a 2 pF load and 0.6 V
 input common mode. Corners are tt (1.2 V, 27 C), ss_1v08_0c (slow, 1.08 V, 0 C, wcs passives) and
 ff_1v32_70c (fast, 1.32 V, 70 C, bcs passives).
 
 | row | limit | view | tt | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|---|
-| cut-off, step fit (fc_typ, fc_corners) | 8.5 to 11.5 Hz at tt, 6 to 16 Hz | extracted | 9.82 Hz | 8.86 Hz | 13.73 Hz |
-| gm flatness over ±50 mV (gm_flat) | at most 10% | extracted | 3.04% | 2.96% | 2.44% |
-| analog supply current (idd) | at most 60 nA | extracted | 23.0 nA | | |
-| offset sigma, 30 mismatch samples (offset) | at most 5 mV | extracted | 1.42 mV | | |
-| noise 0.1 to 10 Hz, .noise estimate (noise) | at most 60 µVrms | extracted | 21.2 µVrms | | |
-| phase margin of B1 (pm_out) | at least 60° | extracted | 90.3° | 90.0° | 90.8° |
-| phase margin of B2, worse state (pm_hold) | at least 60° | extracted | 74.5° | 75.6° | 73.3° |
-| reference start-up, 1 ms ramp (startup) | at most 1 ms | extracted | 0.23 ms | 0.36 ms | 0 ms |
-| restart from a forced zero-current state | at most 1 ms | extracted | 0.15 ms | 0.15 ms | 0.10 ms |
-| start-up from a 10 µs ramp | at most 1 ms | extracted | 0.15 ms | 0.21 ms | 0.04 ms |
-| start-up from a 100 ms ramp | at most 1 ms | extracted | 0 ms | 0 ms | 0 ms |
-| recovery from a dip to a quarter of the supply | at most 1 ms | extracted | 0.30 ms | 0.56 ms | 0.10 ms |
-| gm at 0 C and 70 C against 27 C | at most 5% | extracted | 2.44%, 2.13% | | |
-| on-resistance of S1 and S2 at 0.6 V | at most 1 MOhm | extracted | 28 kOhm | 376 kOhm | 7.6 kOhm |
-| running filter's offset without mismatch (offset_sys) | within ±2 mV | extracted | +0.29 mV | +0.17 mV | +0.72 mV |
-| power-up acquisition to within 5 mV (acquisition) | at most 19 ms | extracted | 12.0 ms | 14.3 ms | 7.3 ms |
-| B2's phase margin, worst of 30 samples (pm_hold_mc) | at least 60° | extracted | | | 71.5° |
-| capacitance on ota in the drawn core (c_ota) | at most 30 fF | extracted | 12.9 to 13.1 fF over the corners | | |
-| drawn core area (core_area) | at most 15,000 µm² | layout | 12,388 µm² | | |
+| cut-off, step fit (fc_typ, fc_corners) | 8.5 to 11.5 Hz at tt, 6 to 16 Hz | schematic | 9.84 Hz | 9.12 Hz | 11.59 Hz |
+| gm flatness over ±50 mV (gm_flat) | at most 10% | schematic | 2.87% | 3.00% | 3.04% |
+| analog supply current (idd) | at most 60 nA | schematic | 23.1 nA | | |
+| offset sigma, 30 mismatch samples (offset) | at most 5 mV | schematic | 1.40 mV | | |
+| noise 0.1 to 10 Hz, .noise estimate (noise) | at most 60 µVrms | schematic | 21.2 µVrms | | |
+| phase margin of B1 (pm_out) | at least 60° | schematic | 90.3° | 90.0° | 90.9° |
+| phase margin of B2, worse state (pm_hold) | at least 60° | schematic | 74.5° | 64.5° | 73.4° |
+| reference start-up, 1 ms ramp (startup) | at most 1 ms | schematic | 0.05 ms | 0.15 ms | 0 ms |
+| restart from a forced zero-current state (startup_release) | at most 1 ms | schematic | 0.35 ms | 0.35 ms | 0.26 ms |
+| start-up from a 10 µs ramp (startup_fast_ramp) | at most 1 ms | schematic | 0.35 ms | 0.36 ms | 0.26 ms |
+| start-up from a 100 ms ramp (startup_slow_ramp) | at most 1 ms | schematic | 0 ms | 0 ms | 0 ms |
+| recovery from a dip to a quarter of the supply (startup_dip) | at most 1 ms | schematic | 0.98 ms | 0.86 ms | 0.30 ms |
+| gm at 0 C against 27 C (gm_cold) | at most 5% | schematic | 2.12% | 2.30% | 0.53% |
+| gm at 70 C against 27 C (gm_hot) | at most 5% | schematic | 2.08% | 3.35% | 2.57% |
+| gm at zero input, sigma/mean of 30 samples (gm0_sigma) | at most 3% | schematic | 2.48% | 2.79% | 1.85% |
+| on-resistance of S1 and S2 at 0.6 V (ron_s1, ron_s2) | at most 1 MOhm | met | 28.0 kOhm | 376 kOhm | 7.6 kOhm |
+| running filter's offset without mismatch (offset_sys) | within ±2 mV | schematic | +0.19 mV | +0.11 mV | +0.82 mV |
+| power-up acquisition to within 5 mV (acquisition) | at most 19 ms | schematic | 11.7 ms | 13.5 ms | 8.9 ms |
+| B2's phase margin, worst of 30 samples (pm_hold_mc) | at least 60° | schematic | | | 71.6° |
+| start-up from the 1 ms ramp, worst of 30 samples (startup_mc) | at most 1 ms | schematic | | 0.21 ms | 0 ms |
+| restart, worst of 30 samples (startup_release_mc) | at most 1 ms | schematic | | 0.36 ms | 0.27 ms |
+| capacitance on ota in the drawn core (c_ota, core.toml) | at most 30 fF | met | 12.78 fF | 12.86 fF | 12.71 fF |
+| drawn core area (core_area, core.toml) | at most 15,000 µm² | met | 12,585 µm² | | |
 
-The rows from the restart down are the project's own. A start-up time of 0 ms means that the
-reference had settled before the supply reached 90%. The noise row is an estimate from `.noise`
-with S1 held closed, referred to the input and shaped by the ideal 10 Hz response, because ngspice
-has no periodic noise analysis. The offset_sys row is from later `signoff sim` runs of the offset
-bench (no mismatch, extracted core), after the core's wiring was changed: that CI run had
-+4.47 mV at ff_1v32_70c, from ota's unequal coupling to a phase and its complement, and ended
-SIGNOFF FAIL on that row alone (core.toml SIGNOFF PASS, both planted faults caught). The rows
-gm0_sigma (5.8%, 6.9% and 4.1% sigma/mean over 30 samples, schematic reference) and gm_hot at
-ff_1v32_70c (12.65%) are missed and stand in signoff/pending; the failure notes give the
-reference attempts. The drawn core
-passes DRC and LVS (signoff/core.toml). The crossings of the ranges are recorded in
-doc/crossings.md. The model, the generator's own bench and flow, the datasheet and the
-reference's resizing for matching are not built yet, and signoff/pending lists them.
+The rows from startup_release down, except the switch rows, are the project's own. A start-up time
+of 0 ms means that the reference had settled before the supply reached 90%. The dip recovery at tt
+(0.98 ms) is 2% inside its limit; the reference before its resizing for matching (R9) recovered
+in 0.30 ms there. The noise row
+is an estimate from `.noise` with S1 held closed, referred to the input and shaped by the ideal
+10 Hz response, because ngspice has no periodic noise analysis. Both planted faults are caught in
+that run: doublet_one_to_one by gm_flat (35.1 to 48.1% over the corners) and startup_injector_open
+by startup (4.1 ms at ss_1v08_0c, a lower bound: the faulty reference had not started by the end
+of its record); at ff_1v32_70c leakage alone starts the faulty reference, and that case stands in
+signoff/pending. The drawn core passes DRC and LVS (signoff/core.toml). The crossings of the
+ranges are recorded in doc/crossings.md. The model, the generator's own bench and flow and the
+datasheet are not built yet, and signoff/pending lists them with the other open items.
 
 ![Core layout](doc/np_core_layout.png)
 
@@ -128,7 +141,7 @@ make step
 ```
 
 Run the tests, as CI does (the measurement tests, every check of both sign-off configurations,
-then the open items; about 50 minutes on 8 cores shared with other work):
+then the open items; about 25 minutes on 8 cores):
 
 ```
 make test
