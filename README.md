@@ -104,7 +104,7 @@ ff_1v32_70c (fast, 1.32 V, 70 C, bcs passives).
 | capacitance on ota in the drawn core (c_ota, core.toml) | at most 30 fF | met | 12.78 fF | 12.86 fF | 12.71 fF |
 | drawn core area (core_area, core.toml) | at most 15,000 µm² | met | 12,585 µm² | | |
 
-The rows from startup_release down, except the switch rows, are the project's own. A start-up time
+The rows from startup_release down are the project's own. A start-up time
 of 0 ms means that the reference had settled before the supply reached 90%. The dip recovery at tt
 (0.98 ms) is 2% inside its limit; the reference before its resizing for matching (R9) recovered
 in 0.30 ms there. The noise row
