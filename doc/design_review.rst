@@ -6,7 +6,8 @@ cases were worked through it (headroom, range, stability and start-up at the wor
 generator's sequences, the CPU time of the longest run), and only faults that could be shown
 with a failing case were kept. A second reading of the plan and the specification added case C1.
 The table keeps each failing case, its severity, the fix, the test or run that covers it and
-its result. A review of the first cut on schematic transistors added R9 to R14.
+its result. A review of the first cut on schematic transistors added R9 to R14, and a review of
+the drawn core R15 to R23.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +215,22 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        releases at 4.5 ms with a 10 µs edge and records 1.5 ms past the release.
      - Rows startup_mc and startup_release_mc.
      - Every sample gives a figure in the clean-clone CI run of 2026-12-24 recorded in the README: startup_mc at most 0.205 ms (ss_1v08_0c sample 7; 0 ms in all 30 samples at ff_1v32_70c) and startup_release_mc at most 0.361 ms (ss_1v08_0c sample 26; 0.257 to 0.267 ms at ff_1v32_70c). The first such run found four more decks stopping at ss_1v08_0c without mismatch (the 10 µs and 100 ms ramps, the dip and the acquisition); they are mended in the benches alone (failure notes), and the run recorded here gives a figure for every row.
+   * - R18
+     - Small-signal figures came from operating points that signoff could not vouch for: gm,
+       ota_cap and some mismatch samples of gm and stab_hold converged only by source stepping or
+       ngspice's transient fallback, and a sample whose reference sits in a second state prints a
+       wrong noise density or margin.
+     - Medium
+     - Each such bench starts from an operating point it can vouch for (a guess at the
+       reference's design state, or a settle before the small-signal analysis) and prints the
+       reference's output current with a row.
+     - No fallback note in CI's signoff output; the reference's current printed and met in every
+       sample.
+     - Not built yet (pending: review_R18). The clean-clone CI run of 2026-12-24 recorded in the
+       README still notes a fallback operating point in stab_hold (nonius_pole) and ota_cap
+       (core); their rows are met there (pm_hold at least 64.5°, pm_hold_mc at least 71.6°, c_ota
+       at most 12.86 fF). Tried in this review round: a nodeset of the reference's four gate lines
+       on a stab_hold sample at ff_1v32_70c still took gmin stepping.
    * - R19
      - The documents named the view "extracted" where signoff names it "on the schematic",
        because np_iref, np_cap and the kit's driver cells had no layout in those benches.
@@ -226,6 +243,29 @@ its result. A review of the first cut on schematic transistors added R9 to R14.
        every other row reads "met on the schematic" because the reference and the capacitor are
        schematics. The README's view column and doc/crossings.md now say so, and the README's
        figures come from one CI run (the clean-clone CI run of 2026-12-24 recorded in the README), where ron_s1 and ron_s2 read "met" (27.99, 375.9 and 7.60 kOhm) and core.toml's c_ota and core_area read "met".
+   * - R20
+     - With the logic supply off, the four kit drivers sit near 0 V, both switches conduct, and the
+       filter stops following its input (out − in −50.4 mV at tt).
+     - Medium
+     - An unpowered or low logic side decodes to track, or a stated power sequence held by a case.
+     - A power-up case with DVDD off, then lagging VDD, printing out − in (own row).
+     - Not built yet (pending: review_R20).
+   * - R21
+     - The step measurement never reads the source, so an inverted, low-gain or offset response
+       gives the same cut-off as a good one and passes fc_typ and fc_corners.
+     - Medium
+     - The fit reads the source and fails a record whose final value, swing sign or swing size
+       is off.
+     - Pytest cases of the measurement with those three records.
+     - Not built yet (pending: review_R21).
+   * - R22
+     - The switch-closed noise estimate credits B1 with about a tenth of the noise it adds when
+       the filter runs (14.1 µVrms shaped by 1 − H at 10 Hz against about 1.4 µVrms).
+     - Low
+     - The model's run-mode noise takes B1's density shaped by 1 − H at the run-mode cut-off; the
+       datasheet states it.
+     - The model's noise term and its pytest case; the datasheet's noise line.
+     - Not built yet (pending: review_R22).
    * - R23
      - The offset figure was an ill-conditioned extrapolation: a final value and a free time
        constant fitted to 4 ms of period means, a quarter of the loop's τ. A change of at most
