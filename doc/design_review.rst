@@ -183,7 +183,8 @@ the drawn core R15 to R23.
        (R7). With the matched reference the step at the six crossings took 340 to 452 s on 8 shared
        cores and gave 8.60 to 11.47 Hz (`make crossings`, step part, doc/crossings.md). Not met: CI
        takes 24 min 13 s on 8 cores (the clean-clone CI run of 2026-12-24 recorded in the README), over the 20 minutes aimed at; the mismatch
-       samples of the offset, start-up and B2 rows take most of it.
+       samples of the offset, start-up and B2 rows take most of it. A second such run, on the
+       tree with the review rows R18 to R22, took 21 min 41 s with the same figures.
    * - R16
      - On the matched reference the planted start-up fault (injector drain on VDD) leaves the
        reference dead, and the start-up measurement printed no figure, so the fault was not

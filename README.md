@@ -67,7 +67,10 @@ item on the pending list. Its wall time was 24 min 13 s on 8 cores (the spec che
 planted faults 143 s), over the 20 minutes that CI is meant to take, with room left for the
 model's bench. Most of it is the mismatch samples; the runs' durations add up to 2,575 s for the
 offset bench (33 runs), 1,508 s for the restart (63), 1,282 s for B2's loop (33) and 1,109 s for
-the 1 ms ramp (63), against 1,072 s for the three steps.
+the 1 ms ramp (63), against 1,072 s for the three steps. A second clean-clone run of the same kind, on the tree
+after the gm_temp and gm0 benches came to share one include (commit "Review table: R18 and R20 to
+R22 as rows, not built yet, with the fallback notes of the CI run"), printed the same figures to
+every digit and took 21 min 41 s (spec check 1,113 s, faults 115 s).
 
 The whole-filter and block rows simulate the extracted layouts of the drawn cells (np_core, np_gm,
 np_buf, np_hold, np_tg) and of the kit's driver cells, with the reference (np_iref) and the
