@@ -88,6 +88,9 @@ offset-records: all
 	@mkdir -p build/records
 	set -o pipefail; signoff sim records/offset.toml offset -j $(JOBS) --out build/records/offset 2>&1 | tee build/records/offset.log
 
+# The generator's bench and flow, the model, the 10 mHz record and the datasheet plots
+include $(sort $(wildcard mk/*.mk))
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

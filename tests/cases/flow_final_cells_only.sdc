@@ -1,0 +1,3 @@
+create_clock -name clk -period 100.0000 [get_ports {clk}]
+set_timing_derate -early -cell_delay 0.9500
+set_timing_derate -late -cell_delay 1.0500

@@ -1,0 +1,3 @@
+create_clock -name clk -period 100.0000 [get_ports {clk}]
+set_timing_derate -early 0.9800
+set_timing_derate -late 1.0200
