@@ -70,7 +70,14 @@ offset bench (33 runs), 1,508 s for the restart (63), 1,282 s for B2's loop (33)
 the 1 ms ramp (63), against 1,072 s for the three steps. A second clean-clone run of the same kind, on the tree
 after the gm_temp and gm0 benches came to share one include (commit "Review table: R18 and R20 to
 R22 as rows, not built yet, with the fallback notes of the CI run"), printed the same figures to
-every digit and took 21 min 41 s (spec check 1,113 s, faults 115 s).
+every digit and took 21 min 41 s (spec check 1,113 s, faults 115 s). CI on the landing of commit
+"README and review table: the second clean-clone CI run, same figures, 21 min 41 s" took
+19 min 52 s. The generator's rows come from a later clean-clone run of `bash .ci/run` on commit
+"Generator: self-checking Icarus bench around a reference model, reset test, stock OpenROAD flow
+at 10 MHz and a planted fault" (exit 0, core SIGNOFF PASS, nonius_pole SIGNOFF OPEN with every
+failed item pending, all three planted faults caught). It took 27 min 6 s (spec check 1,365 s,
+faults 188 s) with one other simulation running on the machine, so that time is not comparable
+with the earlier runs.
 
 The whole-filter and block rows simulate the extracted layouts of the drawn cells (np_core, np_gm,
 np_buf, np_hold, np_tg) and of the kit's driver cells, with the reference (np_iref) and the
@@ -106,6 +113,11 @@ ff_1v32_70c (fast, 1.32 V, 70 C, bcs passives).
 | restart, worst of 30 samples (startup_release_mc) | at most 1 ms | schematic | | 0.36 ms | 0.27 ms |
 | capacitance on ota in the drawn core (c_ota, core.toml) | at most 30 fF | met | 12.78 fF | 12.86 fF | 12.71 fF |
 | drawn core area (core_area, core.toml) | at most 15,000 µm² | met | 12,585 µm² | | |
+| generator bench, failed checks (logic_bench) | 0 | RTL | 0 | | |
+| generator reset test, unknown output bits (logic_reset) | 0 | RTL | 0 | | |
+| routed generator, worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | routed | 28.84 ns | | |
+| routed generator, worst hold slack (flow_hold) | at least 0 ns | routed | 0.15 ns | | |
+| routed generator, routing DRC and antenna violations (flow_violations) | 0 | routed | 0 | | |
 
 The rows from startup_release down are the project's own. A start-up time
 of 0 ms means that the reference had settled before the supply reached 90%. The dip recovery at tt
@@ -117,7 +129,7 @@ that run: doublet_one_to_one by gm_flat (35.1 to 48.1% over the corners) and sta
 by startup (4.1 ms at ss_1v08_0c, a lower bound: the faulty reference had not started by the end
 of its record); at ff_1v32_70c leakage alone starts the faulty reference, and that case stands in
 signoff/pending. The drawn core passes DRC and LVS (signoff/core.toml). The crossings of the
-ranges are recorded in doc/crossings.md. The model, the generator's own bench and flow and the
+ranges are recorded in doc/crossings.md. The model and the
 datasheet are not built yet, and signoff/pending lists them with the other open items.
 
 ![Core layout](doc/np_core_layout.png)
@@ -150,6 +162,10 @@ then the open items; about 25 minutes on 8 cores):
 make test
 ```
 
+`make logic` runs the generator's bench and reset test in Icarus (about 10 s), and `make flow`
+takes the generator through the kit's stock OpenROAD flow at 10 MHz into build/flow (about
+2.5 minutes on one core). Both are rows of the sign-off run as well.
+
 Two longer records run outside CI, and write their logs under build/: `make crossings` runs each
 block's shortest bench at the crossings of the ranges (crossings/crossings.toml) and writes
 doc/crossings.md (`make crossings-again AGAIN=corner,...` runs the step again where a crossing gave
@@ -164,6 +180,9 @@ track phase doubled (records/offset.toml). `JOBS=N` sets their cores.
 | layout/ | Magic Tcl scripts that draw np_tg, np_buf, np_hold, np_gm and np_core, their drawing procedures and the plot script |
 | netlist/ | np_core and nonius_pole in SPICE |
 | rtl/ | the generator and its d_cosim wrapper |
+| tb/ | the generator's self-checking bench, its reference model and the reset test |
+| flow/ | the generator's configuration for the kit's stock OpenROAD flow, and its report reader |
+| mk/ | make rules for the generator's checks, included by the Makefile |
 | benches/ | ngspice decks, one for each figure |
 | analysis/ | post scripts that measure the step, the offset, the start-up and the acquisition, the device range check, and the plots |
 | tests/ | pytest tests of those measurements, their cases and the planted faults |
