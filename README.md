@@ -113,11 +113,11 @@ ff_1v32_70c (fast, 1.32 V, 70 C, bcs passives).
 | restart, worst of 30 samples (startup_release_mc) | at most 1 ms | schematic | | 0.36 ms | 0.27 ms |
 | capacitance on ota in the drawn core (c_ota, core.toml) | at most 30 fF | met | 12.78 fF | 12.86 fF | 12.71 fF |
 | drawn core area (core_area, core.toml) | at most 15,000 µm² | met | 12,585 µm² | | |
-| generator bench, failed checks (logic_bench) | 0 | RTL | 0 | | |
-| generator reset test, unknown output bits (logic_reset) | 0 | RTL | 0 | | |
-| routed generator, worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | routed | 28.84 ns | | |
-| routed generator, worst hold slack (flow_hold) | at least 0 ns | routed | 0.15 ns | | |
-| routed generator, routing DRC and antenna violations (flow_violations) | 0 | routed | 0 | | |
+| generator bench, failed checks (logic_bench) | 0 | configured | 0 | | |
+| generator reset test, unknown output bits (logic_reset) | 0 | configured | 0 | | |
+| routed generator, worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | configured | 28.84 ns | | |
+| routed generator, worst hold slack (flow_hold) | at least 0 ns | configured | 0.15 ns | | |
+| routed generator, routing DRC and antenna violations (flow_violations) | 0 | configured | 0 | | |
 
 The rows from startup_release down are the project's own. A start-up time
 of 0 ms means that the reference had settled before the supply reached 90%. The dip recovery at tt
