@@ -11,15 +11,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from analysis.waveform import MeasurementError, fit_exponential, period_means, read_columns  # noqa: E402
 
 
-def cutoff(time, output, step_time, period, span):
-    """Cut-off in Hz from a three-parameter exponential fit to the period means of the output over span after the step."""
+def cutoff(time, output, step_time, period, span, final=None, spread=100.0):
+    """Cut-off in Hz from an exponential fit to the period means of the output over span after step_time: three
+    parameters, or two where the final value is given."""
     count = int(round(span / period))
     centres, means = period_means(time, output, step_time, period, count)
     if abs(means[-1] - means[0]) < 1e-6:
         raise MeasurementError("the output does not move after the step")
-    final, swing, tau, at_bound = fit_exponential(centres, means, span / 2)
+    final, swing, tau, at_bound = fit_exponential(centres, means, span / 2, spread, final)
     if at_bound:
-        raise MeasurementError(f"the time constant lies outside a hundredfold of {span / 2 * 1e3:g} ms")
+        raise MeasurementError(f"the time constant lies outside {spread:g} times or a {spread:g}th of {span / 2 * 1e3:g} ms")
     return 1 / (2 * math.pi * tau), tau, final, swing
 
 

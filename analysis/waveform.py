@@ -11,8 +11,11 @@ class MeasurementError(Exception):
     """The data cannot give the figure."""
 
 
-def read_columns(path, names):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, names, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale names the sweep column, which must not run backwards; give None for a nested sweep.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasurementError(f"no data file {path}")
@@ -27,14 +30,14 @@ def read_columns(path, names):
     if table.ndim != 2 or table.shape[1] != len(header):
         raise MeasurementError(f"{path}: rows do not match the header {header}")
     columns = {}
-    for name in ("time", *names):
+    for name in ((scale,) if scale else ()) + tuple(names):
         if name.lower() not in header:
             raise MeasurementError(f"{path}: no column {name} in {header}")
         columns[name] = table[:, header.index(name.lower())]
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: a value is not finite")
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
+    if scale and np.any(np.diff(columns[scale]) < 0):
+        raise MeasurementError(f"{path}: {scale} runs backwards")
     return columns
 
 
@@ -54,11 +57,13 @@ def period_means(time, value, start, period, count):
     return centres, np.diff(at_edges) / period
 
 
-def fit_exponential(t, y, tau_guess, spread=100.0):
+def fit_exponential(t, y, tau_guess, spread=100.0, final=None):
     """Three-parameter fit y = final + swing * exp(-t / tau); returns final, swing, tau and whether tau sits on a bound.
 
     final and swing are linear for a given tau, so only tau is searched, on a log scale from
     tau_guess / spread to tau_guess * spread; this stays exact where the record is short against tau.
+    Given a known final value, only swing and tau are fitted, which stays well conditioned where the
+    record is short against tau.
     """
     t, y = np.asarray(t, float), np.asarray(y, float)
     if len(t) < 6:
@@ -66,10 +71,12 @@ def fit_exponential(t, y, tau_guess, spread=100.0):
     scale = float(np.ptp(y))
     if not scale > 0:
         raise MeasurementError("the record is flat, so it has no time constant")
-    shifted = (y - y.mean()) / scale
+    centre_value = y.mean() if final is None else float(final)
+    shifted = (y - centre_value) / scale
 
     def solve(log_tau):
-        basis = np.column_stack((np.ones_like(t), np.exp(-(t - t[0]) / math.exp(log_tau))))
+        decay = np.exp(-(t - t[0]) / math.exp(log_tau))
+        basis = decay[:, None] if final is not None else np.column_stack((np.ones_like(t), decay))
         weights, *_ = np.linalg.lstsq(basis, shifted, rcond=None)
         return weights, float(np.sum((basis @ weights - shifted) ** 2))
 
@@ -89,8 +96,10 @@ def fit_exponential(t, y, tau_guess, spread=100.0):
         log_tau = found.x
     tau = math.exp(log_tau)
     weights, _ = solve(log_tau)
-    final = weights[0] * scale + y.mean()
-    swing = weights[1] * scale * math.exp(t[0] / tau)
+    if final is None:
+        final, swing = weights[0] * scale + centre_value, weights[1] * scale * math.exp(t[0] / tau)
+    else:
+        final, swing = centre_value, weights[0] * scale * math.exp(t[0] / tau)
     return final, swing, tau, at_bound
 
 

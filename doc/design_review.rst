@@ -67,8 +67,16 @@ the drawn core R15 to R23.
      - Low
      - The locked row stays as defined; the model multiplies the white part by 1/d for the
        run-mode figure, and the datasheet says so.
-     - A pytest case on a time-domain duty-cycled white current.
-     - Not run yet: it comes with the model (pending: model, review_R6).
+     - A pytest case on a time-domain duty-cycled white current; the model bench's noise figures.
+     - tests/test_model.py (test_duty_cycled_white_current_folds) passes: a seeded white current
+       gated at d = 0.1 and 0.25 keeps d times its density below the clock, so that, referred to
+       the input through d·gm, the white density grows by 1/d. The model bench at tt, in the
+       clean-clone CI run recorded in the README: the switch-closed estimate 21.19 µVrms (the noise
+       row reads 21.2), the running filter 33.5 µVrms with the transconductor's white part folded
+       by 1/d and B1 through 1 − H (B1's share 14.6 µVrms, R22), and a dynamic range at 1% THD of
+       79.9 dB against the running estimate (the stretch row dr; 77.3 and at least 80.6 dB at
+       ss_1v08_0c and ff_1v32_70c). Both estimates come from `.noise` on the blocks, not from the
+       clocked circuit.
    * - R7
      - A 10 MHz clock as analog time steps makes a 22 ms step run take 11 to 37 minutes, and 30
        offset samples settled for 3τ take hours.

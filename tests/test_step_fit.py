@@ -80,3 +80,34 @@ def test_bad_input_fails(name, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     assert step_fit.main(["--data", name, "--step", "0", "--period", "1e-5", "--span", "2e-5"]) == 1
     assert "fc_hz" not in capsys.readouterr().out
+
+
+# The fit with the final value held at the source's (the model bench's short record)
+@pytest.mark.parametrize("tau", [16e-3, 8e-3, 0.4])
+def test_held_final_value_gives_the_time_constant_from_a_short_record(tau):
+    time, out = staircase(tau, stop=5.1e-3)
+    fc, fitted, final, swing = step_fit.cutoff(time, out, 2e-3, PERIOD, 3e-3, final=0.625, spread=1e4)
+    assert final == 0.625
+    assert fitted == pytest.approx(tau, rel=0.02)
+    assert swing < 0
+
+
+def test_held_final_value_falling_step():
+    time, out = staircase(16e-3, rising=False, stop=5.1e-3)
+    _, fitted, _, swing = step_fit.cutoff(time, out, 2e-3, PERIOD, 3e-3, final=0.575, spread=1e4)
+    assert fitted == pytest.approx(16e-3, rel=0.02)
+    assert swing > 0
+
+
+def test_held_final_value_on_the_wrong_side_fails():
+    # the record rises towards 0.625 V; a final value held at the other level has no decaying fit
+    time, out = staircase(16e-3, stop=5.1e-3)
+    with pytest.raises(MeasurementError):
+        step_fit.cutoff(time, out, 2e-3, PERIOD, 3e-3, final=0.575, spread=1e4)
+
+
+def test_held_final_value_off_by_a_millivolt_moves_the_cutoff_a_little():
+    time, out = staircase(16e-3, stop=5.1e-3)
+    exact = step_fit.cutoff(time, out, 2e-3, PERIOD, 3e-3, final=0.625, spread=1e4)[0]
+    off = step_fit.cutoff(time, out, 2e-3, PERIOD, 3e-3, final=0.626, spread=1e4)[0]
+    assert 0.95 * exact < off < exact

@@ -378,3 +378,40 @@ wired to their tracks.
 transconductor's long series stacks make it 36 by 177 µm, and the other cells and the wiring
 channel sit beside it. The IP's budget of 0.045 mm² still holds (the core's row allows 15,000 µm²,
 what the capacitor, the reference and the drivers leave).
+
+## Filter model (model/, benches/model_*.sp)
+
+**The step's first periods read as a slower loop.** The first model bench fitted the transistors'
+step from the step itself, as the step bench does. Right after the 50 mV step the period means of
+the output jump by about 1.5 mV and fall back over two to three periods (the kick that the offset
+bench's fit also carries at each source edge), which the loop's time constant does not describe
+and the duty-averaged model does not have. A 20 ms fit barely notices it (9.844 Hz at tt), but
+shorter fits do: from the step, 8 ms and 6 ms of the same tt record give 7.99 and 5.59 Hz. Fix:
+the model bench fits both the transistors and the model from 1 ms after the step, where 3, 4 and
+8 ms of that record give 10.06, 10.08 and 10.12 Hz. The step bench keeps its 20 ms fit from the
+step, as its row defines it; that fit reads about 2% below one that starts 1 ms later.
+
+**A short record and a slow fault give no time constant.** To keep CI within its time, the model
+bench's step runs 4.6 ms (step at 0.5 ms, fit from 1.5 ms over 3 ms) in place of 22 ms. With
+the planted fault core_bias_lines_shorted the three-parameter fit over that window found no time
+constant within a hundredfold of 1.5 ms at tt and ss_1v08_0c, the bench printed no figure, and
+signoff counted the row as an error, not as a failure, so the fault was not caught. Fix: both the
+transistors' fit and the model's hold the final value at the source's level and fit swing and
+time constant alone, searched from a ten-thousandth to ten thousand times 1.5 ms, which stays
+well conditioned on a record short against τ (pytest: 16 ms, 8 ms and 0.4 s recovered from 3 ms
+of record). The filter's offset of 0.2 to 0.7 mV then biases both fits alike by about 1%.
+
+**The transconductor's grid near the rails.** With the large-signal grid from 0.1 V to VDD − 0.1 V
+and errors of ±60 mV, the search for the 1% THD amplitude at ff_1v32_70c ended without a figure:
+THD stayed below 1% at 1 Hz up to 500 mV, where the output reached the grid's edge. A grid to
+50 mV from either rail with errors of ±160 mV cost 339 s at ss_1v08_0c against 91 s at tt, where
+the points near the rails converge slowly. Fix: the grid stays where it was, and where THD stays
+below 1% up to the grid's edge the model gives that amplitude as a lower bound of the 1% point and
+says so (500 mV at ff_1v32_70c).
+
+**The 10 mHz mode at the fast corner has no balance.** At P = 10000 and D = 1 (0.01% duty) the
+transconductor carries at most about 163 fA onto the capacitor at ff_1v32_70c (1.59 nA at its
+largest simulated error of 60 mV, times the effective duty), while the capacitor's node takes
+1.98 pA of leakage there (44.6 fA at tt, −15.7 fA at ss_1v08_0c). The model finds no balance, so
+the mode gives no cut-off at that corner and the stretch row fc_10mhz prints none there. Not
+fixed: the 10 mHz mode holds at 27 C and below, and the datasheet says so.
