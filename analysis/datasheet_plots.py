@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import io
+import math
 import os
 import pathlib
 import re
@@ -20,6 +21,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from analysis.datasheet_table import (align, cell_views, corner_of, read_config, read_report, read_table,  # noqa: E402
                                       read_values, replace_block, run_label, status_of, write_atomic)
 from analysis.waveform import MeasurementError, read_columns  # noqa: E402
+from model.nonius_pole_model import ParameterError as NoBalance  # noqa: E402
 
 GENERATOR = "analysis/datasheet_plots.py"
 PLOTS = ("step", "cutoff", "gm", "noise")
@@ -154,20 +156,41 @@ def default_loader():
 
 
 def cutoff_curves(model, periods=PERIODS, points=40):
-    """{P: (duties, cut-offs in Hz)} of a model over the duty codes D = 1 to P - 1 at a clock of MASTER_HZ / P."""
+    """{P: (duties, cut-offs in Hz)} of a model over the duty codes D = 1 to P - 1 at a clock of MASTER_HZ / P. Where
+    the model's loop has no balance (its ParameterError: the leakage onto the capacitor exceeds what the duty-cycled
+    transconductor carries) the cut-off is NaN, a gap in the curve; any other failure, or no balance at any duty, is
+    an error."""
     curves = {}
     for period in periods:
         codes = np.unique(np.round(np.logspace(0, np.log10(period - 1), points)).astype(int))
         duties = codes / period
-        try:
-            values = np.array([float(model.small_signal_cutoff(duty, MASTER_HZ / period)) for duty in duties])
-        except Exception as error:  # the model's own errors, whatever their class
-            raise MeasurementError(f"the model gives no cut-off at P = {period}: "
-                                   f"{type(error).__name__}: {error}") from None
-        if not np.all(np.isfinite(values)) or not np.all(values > 0):
+        values = []
+        for duty in duties:
+            try:
+                values.append(float(model.small_signal_cutoff(duty, MASTER_HZ / period)))
+            except NoBalance:
+                values.append(math.nan)
+            except Exception as error:  # the model's other errors, whatever their class
+                raise MeasurementError(f"the model gives no cut-off at P = {period}, d = {duty:g}: "
+                                       f"{type(error).__name__}: {error}") from None
+        values = np.array(values)
+        found = np.isfinite(values)
+        if not found.any():
+            raise MeasurementError(f"the model's loop has no balance at any duty at P = {period}")
+        if not np.all(values[found] > 0):
             raise MeasurementError(f"the model's cut-off at P = {period} is not a positive number at every duty")
         curves[period] = (duties, values)
     return curves
+
+
+def gaps(curves):
+    """Text naming, for each period, the duties below which the model's loop has no balance, or ''."""
+    parts = []
+    for period, (duties, values) in curves.items():
+        missing = duties[~np.isfinite(values)]
+        if missing.size:
+            parts.append(f"P = {period} up to d = {missing.max():.3g}")
+    return "; ".join(parts)
 
 
 def limit_bar(source, name):
@@ -193,6 +216,7 @@ def cutoff_plot(source, loader=None):
         except Exception as error:  # the loader's own errors, whatever their class
             raise MeasurementError(f"load_filter({folder}) failed: {type(error).__name__}: {error}") from None
         curves[corner] = cutoff_curves(model)
+    missing = {corner: gaps(by_period) for corner, by_period in curves.items() if gaps(by_period)}
     view = f"view: model, rebuilt from each corner's model.json; {MODEL_ROW} {source.status(MODEL_ROW)}"
     figure, axes = new_figure()
     for corner, by_period in curves.items():
@@ -214,6 +238,9 @@ def cutoff_plot(source, loader=None):
     caption = (f"The filter model's small-signal cut-off against the duty d = D/P at {', '.join(corners)}, for "
                f"P = {PERIODS[0]} and P = {PERIODS[1]}"
                + (f", with the limits of the rows {', '.join(name for _, name in bars)}" if bars else "")
+               + "".join(f". At {corner} the model's loop has no balance, and its curve stops, for {text}: the "
+                         "capacitor node's leakage exceeds what the duty-cycled transconductor carries"
+                         for corner, text in missing.items())
                + f". From {source.label}; {view}.")
     return finish(figure, axes, [subject, source.label, view]), caption
 

@@ -74,7 +74,7 @@ the drawn core R15 to R23.
        clean-clone CI run recorded in the README: the switch-closed estimate 21.19 µVrms (the noise
        row reads 21.2), the running filter 33.5 µVrms with the transconductor's white part folded
        by 1/d and B1 through 1 − H (B1's share 14.6 µVrms, R22), and a dynamic range at 1% THD of
-       79.9 dB against the running estimate (the stretch row dr; 77.3 and at least 80.6 dB at
+       79.9 dB against the running estimate (the stretch row dr; 77.3 and at least 80.2 dB at
        ss_1v08_0c and ff_1v32_70c). Both estimates come from `.noise` on the blocks, not from the
        clocked circuit.
    * - R7
@@ -274,7 +274,12 @@ the drawn core R15 to R23.
      - The model's run-mode noise takes B1's density shaped by 1 − H at the run-mode cut-off; the
        datasheet states it.
      - The model's noise term and its pytest case; the datasheet's noise line.
-     - Not built yet (pending: review_R22).
+     - Partly built. The model's running noise passes B1's density from `.noise` on B1 through
+       1 − H at the run-mode cut-off (tests/test_model.py, test_white_noise_through_first_order_pole:
+       a flat density through H and through 1 − H against the closed form). The model bench at tt,
+       in the clean-clone CI run recorded in the README: B1's share 14.6 µVrms of the running
+       33.5 µVrms, above B1's budget of 10 µV; the datasheet's noise section states both. B1's
+       input pair and mirror are not grown yet (pending: review_R22).
    * - R23
      - The offset figure was an ill-conditioned extrapolation: a final value and a free time
        constant fitted to 4 ms of period means, a quarter of the loop's τ. A change of at most

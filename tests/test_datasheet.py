@@ -306,6 +306,30 @@ def test_cutoff_curves_known_answer():
     assert values[0] == pytest.approx(1e-4 * 25e-9 / (2 * math.pi * 40e-12) + 1e3 * 1e-6, rel=1e-12)
 
 
+def test_cutoff_curves_leave_a_gap_where_the_loop_has_no_balance():
+    from model.nonius_pole_model import ParameterError
+
+    class Leaky(Stub):
+        def small_signal_cutoff(self, duty, fclk):
+            if duty < 0.01:
+                raise ParameterError("the loop has no balance within the grid")
+            return super().small_signal_cutoff(duty, fclk)
+
+    curves = plots.cutoff_curves(Leaky(), periods=(1000,))
+    duties, values = curves[1000]
+    assert np.all(np.isnan(values[duties < 0.01]))
+    assert np.all(values[duties >= 0.01] > 0)
+    assert plots.gaps(curves) == f"P = 1000 up to d = {duties[duties < 0.01].max():.3g}"
+    assert plots.gaps(plots.cutoff_curves(Stub(), periods=(1000,))) == ""
+
+    class Dead(Stub):
+        def small_signal_cutoff(self, duty, fclk):
+            raise ParameterError("the loop has no balance within the grid")
+
+    with pytest.raises(MeasurementError, match="no balance at any duty"):
+        plots.cutoff_curves(Dead())
+
+
 def test_cutoff_curves_reject_a_bad_model():
     class Negative(Stub):
         def small_signal_cutoff(self, duty, fclk):

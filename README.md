@@ -55,29 +55,28 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 The generator takes the period P and the duty D in master cycles, so d = D/P. The codes are taken
 at a period boundary. D = 0 holds the output, and D ≥ P, P < 2 or reset give track (S1 closed,
 d = 1, cut-off about 100 Hz) for acquisition at power-up. Both generator outputs low means track,
-so reset and an unpowered generator leave the filter following its input.
+so a generator in reset leaves the filter following its input. An unpowered logic side does not:
+with DVDD at 0 V the kit drivers close both switches' PMOS halves, and a run made for the design
+review of the drawn core (finding R20, open) found the output 50 mV below the input at tt. Keep
+DVDD up whenever VDD is up. At P = 10000 and D = 1 (the 10 mHz mode) the model puts the cut-off
+at 10.0 mHz at tt, but at ff_1v32_70c the capacitor node's leakage exceeds what 0.01% duty can
+carry and the mode does not work (the datasheet, section "The 10 mHz mode").
 
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` (which runs `make test`, and so
 `signoff run` on signoff/core.toml and signoff/nonius_pole.toml) on a clean clone of this tree
-(commit "Review table: R17's fix names the benches as they are") with an empty HOME, on
-2026-12-24. It ended with exit 0: core SIGNOFF PASS, nonius_pole SIGNOFF OPEN with every failed
-item on the pending list. Its wall time was 24 min 13 s on 8 cores (the spec check 1,231 s, the
-planted faults 143 s), over the 20 minutes that CI is meant to take, with room left for the
-model's bench. Most of it is the mismatch samples; the runs' durations add up to 2,575 s for the
-offset bench (33 runs), 1,508 s for the restart (63), 1,282 s for B2's loop (33) and 1,109 s for
-the 1 ms ramp (63), against 1,072 s for the three steps. A second clean-clone run of the same kind, on the tree
-after the gm_temp and gm0 benches came to share one include (commit "Review table: R18 and R20 to
-R22 as rows, not built yet, with the fallback notes of the CI run"), printed the same figures to
-every digit and took 21 min 41 s (spec check 1,113 s, faults 115 s). CI on the landing of commit
-"README and review table: the second clean-clone CI run, same figures, 21 min 41 s" took
-19 min 52 s. The generator's rows come from a later clean-clone run of `bash .ci/run` on commit
-"Generator: self-checking Icarus bench around a reference model, reset test, stock OpenROAD flow
-at 10 MHz and a planted fault" (exit 0, core SIGNOFF PASS, nonius_pole SIGNOFF OPEN with every
-failed item pending, all three planted faults caught). It took 27 min 6 s (spec check 1,365 s,
-faults 188 s) with one other simulation running on the machine, so that time is not comparable
-with the earlier runs.
+(commit "Filter model: block decks, a short whole-filter step and the model at each corner, its
+tests, a planted fault in the top netlist, and the datasheet's generators") with an empty HOME, on
+2026-12-24. It ended with exit 0: core SIGNOFF PASS and nonius_pole SIGNOFF PASS (29 of 29
+specification items, all four planted faults caught). Every row that earlier runs printed gave
+the same figure to every digit. Its wall time was 42 min 5 s on 8 cores (spec check 2,033 s,
+planted faults 397 s), with two simulations of the 10 mHz record running beside it on the same
+machine, so that time is longer than CI's own; it is over the 30 minutes that CI aims at. The
+model bench adds three runs of about 3 to 4 minutes to the spec check, and its planted fault
+three more to the faults, which signoff runs two at a time. Earlier clean-clone runs, without
+the model: 24 min 13 s, 21 min 41 s and 27 min 6 s (the last with one other simulation
+running); CI on landings: 19 min 52 s, and 28 min 17 s for the generator's commit.
 
 The whole-filter and block rows simulate the extracted layouts of the drawn cells (np_core, np_gm,
 np_buf, np_hold, np_tg) and of the kit's driver cells, with the reference (np_iref) and the
@@ -118,26 +117,44 @@ ff_1v32_70c (fast, 1.32 V, 70 C, bcs passives).
 | routed generator, worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | configured | 28.84 ns | | |
 | routed generator, worst hold slack (flow_hold) | at least 0 ns | configured | 0.15 ns | | |
 | routed generator, routing DRC and antenna violations (flow_violations) | 0 | configured | 0 | | |
+| model's cut-off against the transistors' (model_fc) | at most 10% | schematic | 0.38% | 0.70% | 0.11% |
+| model: 10 mHz mode's cut-off, P = 10000, D = 1 (fc_10mhz, stretch) | 7.5 to 12.5 mHz | schematic | 10.01 mHz | 9.60 mHz | none |
+| model: dynamic range at 1% THD (dr, stretch) | at least 60 dB | schematic | 79.9 dB | 77.3 dB | at least 80.2 dB |
 
-The rows from startup_release down are the project's own. A start-up time
+The rows from startup_release to startup_release_mc are the project's own. A start-up time
 of 0 ms means that the reference had settled before the supply reached 90%. The dip recovery at tt
 (0.98 ms) is 2% inside its limit; the reference before its resizing for matching (R9) recovered
 in 0.30 ms there. The noise row
 is an estimate from `.noise` with S1 held closed, referred to the input and shaped by the ideal
-10 Hz response, because ngspice has no periodic noise analysis. Both planted faults are caught in
-that run: doublet_one_to_one by gm_flat (35.1 to 48.1% over the corners) and startup_injector_open
-by startup (4.1 ms at ss_1v08_0c, a lower bound: the faulty reference had not started by the end
-of its record); at ff_1v32_70c leakage alone starts the faulty reference, and that case stands in
-signoff/pending. The drawn core passes DRC and LVS (signoff/core.toml). The crossings of the
-ranges are recorded in doc/crossings.md. The model and the
-datasheet are not built yet, and signoff/pending lists them with the other open items.
+10 Hz response, because ngspice has no periodic noise analysis; the filter model's estimate for
+the running filter, also from `.noise` on the blocks, is 33.5 µVrms at tt (the transconductor's
+white noise folded by 1/d, B1 through 1 − H). The model rows come from the model bench (model/bench.py):
+it simulates the transconductor, B1 and the drawn core's clocked terms as block decks and the
+whole filter's step on a 4.6 ms record at each corner, builds the model from the blocks, and
+compares its cut-off with the transistors' over the same window (10.03, 9.28 and 11.89 Hz on
+transistors against 10.00, 9.21 and 11.88 Hz from the model at tt, ss_1v08_0c and ff_1v32_70c). signoff names the model rows "met on the
+schematic" because the reference and the capacitor are schematics in its decks. fc_10mhz has no
+figure at ff_1v32_70c, where the capacitor node's leakage (1.98 pA at 70 C) exceeds what 0.01%
+duty can carry, so signoff records that stretch row as not measured; the open item fc_10mhz_ff
+in signoff/pending says so. The dynamic range at ff_1v32_70c is a lower bound (THD below 1% up to
+the edge of the model's transconductor grid).
+All four planted faults are caught in that run: doublet_one_to_one by gm_flat, startup_injector_open
+by startup (at tt and ss_1v08_0c; at ff_1v32_70c leakage alone starts the faulty reference, and
+that case stands in signoff/pending), dutygen_codes_mid_period by logic_bench, and
+core_bias_lines_shorted (the core's B1 bias port tied to the transconductor's bias line in the
+top netlist) by model_fc: the transistors' cut-off falls to 0.87, 0.21 and 2.96 Hz at tt,
+ss_1v08_0c and ff_1v32_70c while the model, built from correctly biased blocks, stays at
+10 to 12 Hz (fc_err_pct 1,055, 4,295 and 301%). The drawn core passes DRC and LVS
+(signoff/core.toml). The crossings of the ranges are recorded in doc/crossings.md. The datasheet
+(doc/datasheet.md) is generated from this run by `make datasheet`.
 
 ![Core layout](doc/np_core_layout.png)
 
 The layout plots doc/np_core_layout.png and doc/np_gm_layout.png are made by `make layout-plot`
-(layout/plot.py) from the GDS that `make layout` draws. The step plot that
-`python3 analysis/plots.py` makes from a step record at every corner is not made yet; it comes
-with the datasheet.
+(layout/plot.py) from the GDS that `make layout` draws. The datasheet's plots (the step at the
+corners, the cut-off against duty, gm against input and the noise densities) and its tables are
+made by `make datasheet RUN=build/signoff/nonius_pole` (analysis/datasheet_plots.py and
+analysis/datasheet_table.py) from a sign-off run's folders.
 
 ## Use
 
@@ -156,7 +173,7 @@ make step
 ```
 
 Run the tests, as CI does (the measurement tests, every check of both sign-off configurations,
-then the open items; about 25 minutes on 8 cores):
+then the open items; about 30 to 40 minutes on 8 cores):
 
 ```
 make test
@@ -184,8 +201,9 @@ track phase doubled (records/offset.toml). `JOBS=N` sets their cores.
 | flow/ | the generator's configuration for the kit's stock OpenROAD flow, and its report reader |
 | mk/ | make rules for the generator's checks, included by the Makefile |
 | benches/ | ngspice decks, one for each figure |
-| analysis/ | post scripts that measure the step, the offset, the start-up and the acquisition, the device range check, and the plots |
+| model/ | the filter model (nonius_pole_model.py) and its bench (bench.py), which runs the block decks benches/model_*.sp |
+| analysis/ | post scripts that measure the step, the offset, the start-up and the acquisition, the device range check, the plots and the datasheet's generators |
 | tests/ | pytest tests of those measurements, their cases and the planted faults |
 | signoff/ | the sign-off configurations (nonius_pole.toml for the filter, core.toml for the drawn core), the specification's limits and the pending list |
 | crossings/, records/ | configurations of the records run outside CI |
-| doc/ | the design review with its results, design failures and plots |
+| doc/ | the datasheet, the design review with its results, design failures and plots |
