@@ -60,7 +60,7 @@ the drawn core R15 to R23.
      - B2 with a second, common-source stage (output impedance at most 0.5 MOhm) and at least 60°
        in both switch states; C_ota at most 30 fF; switch resistance printed at each corner.
      - stab_hold (margin and output impedance); ron bench; a tt transient at P = 10000, D = 1.
-     - ron 28, 376 and 7.6 kOhm at tt, ss_1v08_0c and ff_1v32_70c; pm_hold at least 62.4° (ss_1v08_0c, where the reference can sit in a second operating point); the 10 mHz transient is not run yet (pending: review_R5).
+     - ron 28, 376 and 7.6 kOhm at tt, ss_1v08_0c and ff_1v32_70c; pm_hold at least 62.4° (ss_1v08_0c, where the reference can sit in a second operating point); the 10 mHz transient (`make tenmhz`, records/tenmhz.toml, outside CI for its 10 CPU-minutes), run at tt on 2026-12-24 on the extracted core with np_iref and np_cap as schematics: d_eff/d = 0.996 on transistors against 1.019 in the model, a clocked term of −0.4% of d (+1.5% against the 98.1 ns window measured at the gate lines, +0.3% with 2 µs steps) against the model's +1.9%, and a cut-off d_eff·gm/(2πC) of 9.94 mHz; the hold buffer's impedance no longer sets it. The bench resolves the clocked term to about 1% of d (the 10 mHz record, "The 10 mHz mode on transistors", section Figures).
    * - R6
      - The clocked transconductor's white noise folds by 1/d, which the switch-closed estimate
        does not show, so the dynamic range reads about 2.5 dB high.
@@ -170,7 +170,14 @@ the drawn core R15 to R23.
      - The model carries the pumping term; the 10 mHz transient prints VOUT − VIN; the
        datasheet states the mode's offset.
      - The 10 mHz transient and the model's offset term.
-     - Not run yet: they come with the model (pending: review_R5).
+     - The 10 mHz transient at tt (run as in R5): VOUT − VIN of the mode +26.6 mV on transistors
+       (+27.7 mV with 2 µs steps) against +25.2 mV in the model; of it +9.0 mV from the windows
+       (B2's −0.44 mV on C_ota, the switches' injection, the transconductor's offset) and +17.6 mV
+       from 45 fA of leakage into the capacitor node over the hold, so at tt leakage, not B2's
+       offset, sets the mode's offset. At ff_1v32_70c the node takes 1.98 pA and the model finds
+       no balance (stretch row fc_10mhz with no figure there, open item fc_10mhz_ff). Not run:
+       other corners, mismatch samples, and a run settled to the mode's 16 s time constant. The
+       datasheet states the mode's offset.
    * - R14
      - Two documentation folders, and the review's results kept apart from its table.
      - Low

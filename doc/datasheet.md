@@ -183,8 +183,14 @@ the effective duty's small gm) and −2.3 mV at ss_1v08_0c. These figures are th
 model bench of the run named in the table; use the mode at 27 C and below.
 
 <!-- 10 mHz record: the transistor record of this mode, with its run and view, goes here -->
-The transistor-level record of this mode, a transient at tt with P = 10000 and D = 1 that compares
-the charge each window moves with the model's effective duty, has not been made yet.
+On transistors (the 10 mHz record, `make tenmhz`, a 21 ms transient at tt on 2026-12-24 with the
+core extracted and the reference and the capacitor as schematics, outside CI), each 100 ns window
+moves 148.7 aC onto the capacitor at +49.7 mV of input difference and −100.6 aC at −50.0 mV. That
+gives an effective duty of 0.996 times D/P (the model: 1.019) and a cut-off d_eff·gm/(2πC) of
+9.94 mHz. The mode's offset VOUT − VIN, where a period's charge balances, is +26.6 mV at tt
+(+25.2 mV in the model): about 9 mV from the windows and 17.6 mV from 45 fA of leakage into the
+capacitor node, 0.40 mV for each further femtoampere. The record covers tt alone, with no mismatch,
+and does not run the loop to its 16 s time constant.
 <!-- end of 10 mHz record -->
 
 ## Typical curves

@@ -415,3 +415,12 @@ largest simulated error of 60 mV, times the effective duty), while the capacitor
 1.98 pA of leakage there (44.6 fA at tt, −15.7 fA at ss_1v08_0c). The model finds no balance, so
 the mode gives no cut-off at that corner and the stretch row fc_10mhz prints none there. Not
 fixed: the 10 mHz mode holds at 27 C and below, and the datasheet says so.
+
+**The 10 mHz mode's leakage is not readable from the kit capacitor.** The first 10 mHz bench left
+the leakage between the windows out, and it is two thirds of the mode's offset at tt. Each
+cap_cmim unit of np_cap sits behind 55 mOhm, and at 0.6 V ngspice resolves the current through
+those resistors only to tens of femtoamperes: a lone np_cap fed a known 44.6 fA read −16, 66 and
+124 fA with 5, 2 and 10 µs steps, where an ideal 40 pF read 44.4 fA. Fix: the bench reads the
+leakage from a copy of the filter whose capacitor node a source holds at the filter's level
+(45.4 fA at tt; 50 fA injected into it read +50.00 fA). Not fixed: the rounding inside each
+window's 12 µs measuring interval, about 0.3 mV of the mode's offset.
