@@ -76,7 +76,11 @@ machine, so that time is longer than CI's own; it is over the 30 minutes that CI
 model bench adds three runs of about 3 to 4 minutes to the spec check, and its planted fault
 three more to the faults, which signoff runs two at a time. Earlier clean-clone runs, without
 the model: 24 min 13 s, 21 min 41 s and 27 min 6 s (the last with one other simulation
-running); CI on landings: 19 min 52 s, and 28 min 17 s for the generator's commit.
+running); CI on landings: 19 min 52 s, and 28 min 17 s for the generator's commit. A second
+clean-clone run, on commit "The 10 mHz mode on transistors at tt: charge per window, effective duty
+and offset, recorded outside CI; review rows R5 and R13", alone on the machine, printed the same
+figures to every digit (identical spec/values.csv), ended with both configurations SIGNOFF PASS and
+took 32 min 51 s (spec check 1,517 s, planted faults 367 s): still over 30 minutes.
 
 The whole-filter and block rows simulate the extracted layouts of the drawn cells (np_core, np_gm,
 np_buf, np_hold, np_tg) and of the kit's driver cells, with the reference (np_iref) and the
