@@ -14,6 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from analysis.device_range import RangeError, value as spice_value  # noqa: E402
 from analysis.step_fit import cutoff as step_cutoff  # noqa: E402
 from analysis.waveform import MeasurementError, read_columns  # noqa: E402
 from model import nonius_pole_model as model  # noqa: E402
@@ -118,9 +119,16 @@ def read_table(path, names):
         raise BenchError(str(error)) from None
 
 
-def grid(folder, deck, data):
-    columns = read_table(folder / deck / data, ["v(inp)", "v(vo)", "iout"])
+def grid(path):
+    """The transconductor's current grid from a model_gm record."""
+    columns = read_table(path, ["v(inp)", "v(vo)", "iout"])
     return model.Transconductor.from_samples(columns["v(inp)"] - columns["v(vo)"], columns["v(vo)"], columns["iout"])
+
+
+def follower(path):
+    """B1's transfer from a model_noise record."""
+    transfer = read_table(path, ["v-sweep", "v(out)"])
+    return model.Follower(transfer["v-sweep"], transfer["v(out)"])
 
 
 def noise_record(folder, data):
@@ -151,11 +159,10 @@ def wire_load(node):
 
 
 def spice_number(word):
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", word.lower())
-    if not match:
-        raise BenchError(f"{word!r} is not a SPICE number")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    try:
+        return spice_value(word)
+    except RangeError:
+        raise BenchError(f"{word!r} is not a SPICE number") from None
 
 
 def show(name, value, digits=5):
@@ -183,10 +190,7 @@ def load_filter(folder, wide=False):
         follower_file = record["follower"]
     except (ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path} is not a model record: {error}") from None
-    columns = read_table(folder / grid_file, ["v(inp)", "v(vo)", "iout"])
-    transconductor = model.Transconductor.from_samples(columns["v(inp)"] - columns["v(vo)"], columns["v(vo)"], columns["iout"])
-    transfer = read_table(folder / follower_file, ["v-sweep", "v(out)"])
-    return model.Filter(transconductor, model.Follower(transfer["v-sweep"], transfer["v(out)"]), parameters)
+    return model.Filter(grid(folder / grid_file), follower(folder / follower_file), parameters)
 
 
 def run():
@@ -199,13 +203,12 @@ def run():
     # Transconductor: current grids and output conductance
     title, body = block_deck("model_gm")
     gm_log = figures(simulate("model_gm", body, folder, header, netlist, title), ["iref_na", "go_ns"], "model_gm")
-    fine, coarse = grid(folder, "model_gm", "gm_fine.dat"), grid(folder, "model_gm", "gm_coarse.dat")
+    fine, coarse = grid(folder / "model_gm" / "gm_fine.dat"), grid(folder / "model_gm" / "gm_coarse.dat")
 
     # Noise of the transconductor and of B1, and B1's transfer
     title, body = block_deck("model_noise")
     noise_log = figures(simulate("model_noise", body, folder, header, netlist, title), ["iref_na", "b1_offset_mv"], "model_noise")
-    transfer = read_table(folder / "model_noise" / "b1_transfer.dat", ["v-sweep", "v(out)"])
-    follower = model.Follower(transfer["v-sweep"], transfer["v(out)"])
+    b1 = follower(folder / "model_noise" / "b1_transfer.dat")
     gm_frequency, gm_density = noise_record(folder, "noise_gm.dat")
     b1_frequency, b1_density = noise_record(folder, "noise_b1.dat")
 
@@ -249,8 +252,8 @@ def run():
         capacitance=core["c_main_pf"] * 1e-12 + cap_node, c_ota=c_ota,
         z_b2=core["z_hold_mohm"] * 1e6 - core["r_s2_kohm"] * 1e3, r_s1=core["r_s1_kohm"] * 1e3, r_s2=core["r_s2_kohm"] * 1e3,
         vos_b2=core["vos_b2_mv"] * 1e-3, q_injection=injection, i_leak=core["i_leak_fa"] * 1e-15, temperature=temperature)
-    near = model.Filter(fine, follower, parameters)
-    wide = model.Filter(coarse, follower, parameters)
+    near = model.Filter(fine, b1, parameters)
+    wide = model.Filter(coarse, b1, parameters)
 
     write_model(folder, corner, parameters)
 
@@ -261,7 +264,7 @@ def run():
         fc_track = near.small_signal_cutoff(duty=1.0, fclk=ACCEPTANCE["fclk"])
         vos = near.offset(**ACCEPTANCE)
         vc = near.balance(0.6, **ACCEPTANCE)
-        vout = float(follower(vc))
+        vout = float(b1(vc))
         gm0 = fine.gm(0.6 - vout, vout)
         output_slope = fine.output_slope(0.6 - vout, vout)
     except model.ParameterError as error:
