@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from analysis.device_range import RangeError, value as spice_value  # noqa: E402
-from analysis.step_fit import cutoff as step_cutoff  # noqa: E402
+from analysis.step_fit import check_response, cutoff as step_cutoff  # noqa: E402
 from analysis.waveform import MeasurementError, read_columns  # noqa: E402
 from model import nonius_pole_model as model  # noqa: E402
 
@@ -239,6 +239,8 @@ def run():
         step_fc, step_tau, step_final, step_swing = step_cutoff(record["time"], record["v(out)"], STEP_TIME + FIT_DELAY,
                                                                 1 / ACCEPTANCE["fclk"], STEP_SPAN,
                                                                 final=float(record["v(src)"][-1]), spread=FIT_SPREAD)
+        check_response(record["time"], record["v(src)"], STEP_TIME + FIT_DELAY, 1 / ACCEPTANCE["fclk"], step_final,
+                       step_swing, step_tau)
     except MeasurementError as error:
         raise BenchError(f"the step record gives no cut-off: {error}") from None
 

@@ -184,3 +184,10 @@ def test_garbled_record_fails(monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "vos_mv" not in captured.out
     assert "unreadable" in captured.err
+
+
+def test_response_at_a_tenth_of_the_doublet_fails():
+    # A loop that answers the 10 mV doublet with 1 mV cannot pin the time constant
+    time, output, _, phase = record(1e-3, 0.0, size=1e-3)
+    with pytest.raises(MeasurementError, match="doublet moves the output only"):
+        fit(time, output, doublet(time), phase)
