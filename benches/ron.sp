@@ -1,17 +1,16 @@
 switch on-resistance at mid-rail
 * supplies
 vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
 
 * generator outputs as DC levels: track for S1, hold for S2
 vphi_n phi_n_in 0 0
 vphib phib_in 0 {dvdd}
 
-* switch drivers on DVDD, as in the IP
-xphi phi phi_n_in dvdd 0 sg13g2_inv_1
-xphi_n phi_n phi_n_in dvdd 0 sg13g2_buf_1
-xphib phib phib_in dvdd 0 sg13g2_buf_1
-xphib_n phib_n phib_in dvdd 0 sg13g2_inv_1
+* switch drivers on VDD, as in the IP
+xphi phi phi_n_in vdd 0 sg13g2_inv_1
+xphi_n phi_n phi_n_in vdd 0 sg13g2_buf_1
+xphib phib phib_in vdd 0 sg13g2_buf_1
+xphib_n phib_n phib_in vdd 0 sg13g2_inv_1
 
 * each switch between two measuring sources 1 mV apart about 0.6 V
 vs1a s1a 0 0.6005
