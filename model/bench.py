@@ -197,7 +197,8 @@ def run():
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     folder = pathlib.Path(setting("SIGNOFF_DIR"))
     corner, temperature = setting("SIGNOFF_CORNER"), model.finite("SIGNOFF_TEMP", setting("SIGNOFF_TEMP"))
-    dvdd = model.finite("SIGNOFF_DVDD", setting("SIGNOFF_DVDD"), 0.5, 2.0)
+    # the switch drivers sit on the analog supply
+    vdd = model.finite("SIGNOFF_VDD", setting("SIGNOFF_VDD"), 0.5, 2.0)
     print(f"model bench at {corner}: block decks, then the whole filter's step, then the model", flush=True)
 
     # Transconductor: current grids and output conductance
@@ -227,7 +228,7 @@ def run():
             raise BenchError(f"{name} = {value:g} nA: the reference is not in its design state")
     states = {"hold_phi": 0, "hold_phib": 1, "open_phi": 0, "open_phib": 0, "track_phi": 1, "track_phib": 0}
     for name, high in states.items():
-        if abs(core[name] - high * dvdd) > 0.1 * dvdd:
+        if abs(core[name] - high * vdd) > 0.1 * vdd:
             raise BenchError(f"model_core {name} = {core[name]:g} V, not {'high' if high else 'low'}")
 
     # Whole filter on transistors: the step bench's circuit at this corner, short record
