@@ -5,8 +5,9 @@ vrst rst_n_a 0 pwl(0 0 20m 0 20.002m {dvdd})
 .model generator d_cosim simulation="ivlng" delay=10u sim_args=["$ROOT/build/rtl/np_dutygen.vvp" "+period=1000" "+duty=100"]
 .include generator.inc
 
-* supply ramped from 0 V in 1 ms, every node and the capacitor empty
+* supplies ramped from 0 V in 1 ms, every node and the capacitor empty
 vdd vdd 0 pwl(0 0 1m {vdd})
+vdvdd dvdd 0 pwl(0 0 1m {dvdd})
 
 * tolerances for picoamp currents, as in the start-up decks
 * With the default 1e-14 current tolerance the slow, cold ramp of the matched reference stops with
@@ -18,10 +19,11 @@ vsrc src 0 pwl(0 0 1m 0.6)
 rsrc src in 100k
 
 * filter and load
-xip vdd 0 in out phi_n phib nonius_pole
+xip vdd 0 dvdd in out phi_n phib nonius_pole
 cload out 0 2p
 
 .include $ROOT/netlist/nonius_pole.spice
+.include $ROOT/netlist/np_drivers.spice
 .include $ROOT/netlist/np_core.spice
 
 * use KLU, because Sparse can spend most of a run re-pivoting

@@ -1,5 +1,5 @@
 * Consumers of the reference as in the IP, with the generator held in reset (track)
-* The deck supplies vdda, src and the reference outputs ibn_gm, ibn_out and ibn_hold.
+* The deck supplies vdda, dvdd, src and the reference outputs ibn_gm, ibn_out and ibn_hold.
 * Each output reaches its consumer through a 0 V ammeter.
 vgm ibn_gm ibn_gm_core 0
 vout ibn_out ibn_out_core 0
@@ -11,11 +11,8 @@ xcore vdda 0 in out cap ota phi phi_n_gate phib_gate phib_n ibn_gm_core ibn_out_
 xcap cap 0 np_cap
 cload out 0 2p
 
-* switch drivers on VDD, as in the IP
-xphi phi phi_n vdda 0 sg13g2_inv_1
-xphi_n phi_n_gate phi_n vdda 0 sg13g2_buf_1
-xphib phib_gate phib vdda 0 sg13g2_buf_1
-xphib_n phib_n phib vdda 0 sg13g2_inv_1
+* switch drivers, as in the IP
+xdrivers vdda 0 dvdd phi_n phib phi phi_n_gate phib_gate phib_n np_drivers
 
 * generator in reset for the whole run
 vrst rst_n_a 0 0
@@ -23,3 +20,4 @@ vrst rst_n_a 0 0
 .include generator.inc
 
 .include $ROOT/netlist/np_core.spice
+.include $ROOT/netlist/np_drivers.spice

@@ -11,17 +11,19 @@ vrst rst_n_a 0 pwl(0 0 1u 0 1.002u {dvdd})
 
 * supplies
 vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
 * 50 mV step through the source resistance
 vsrc src 0 pwl(0 0.575 0.5m 0.575 0.501m 0.625)
 rsrc src in 100k
 
 * filter and load
-xip vdd 0 in out phi_n phib nonius_pole
+xip vdd 0 dvdd in out phi_n phib nonius_pole
 cload out 0 2p
 
 * the IP's top level; the drawn core comes from the configuration's netlist
 .include $ROOT/netlist/nonius_pole.spice
+.include $ROOT/netlist/np_drivers.spice
 
 * use KLU, because Sparse can spend most of a run re-pivoting
 .options klu

@@ -7,16 +7,18 @@ rphib phib_src phib 1k
 
 * supplies
 vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
 * input at the acceptance common mode through the source resistance
 vsrc src 0 dc 0.6 ac 1
 rsrc src in 100k
 
 * filter and load
-xip vdd 0 in out phi_n phib nonius_pole
+xip vdd 0 dvdd in out phi_n phib nonius_pole
 cload out 0 2p
 
 .include $ROOT/netlist/nonius_pole.spice
+.include $ROOT/netlist/np_drivers.spice
 .include $ROOT/netlist/np_core.spice
 
 .control

@@ -9,6 +9,7 @@ vrst rst_n_a 0 pwl(0 0 {t_track} 0 {t_track + 2n} {dvdd})
 
 * supplies
 vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
 * input at the acceptance common mode through the source resistance
 * A 10 mV doublet, up for 1 ms and down for 1 ms from 1.05 ms after the release, moves the output
@@ -21,7 +22,7 @@ vsrc src 0 pwl(0 0.6 {t_track + 1.05m} 0.6 {t_track + 1.051m} {0.6 + doublet}
 rsrc src in 100k
 
 * filter and load
-xip vdd 0 in out phi_n phib nonius_pole
+xip vdd 0 dvdd in out phi_n phib nonius_pole
 cload out 0 2p
 
 * A guess for the operating point, which it reaches from here by gmin stepping. Without it one
@@ -37,6 +38,7 @@ cload out 0 2p
 .option gmin=1e-15
 
 .include $ROOT/netlist/nonius_pole.spice
+.include $ROOT/netlist/np_drivers.spice
 .include $ROOT/netlist/np_core.spice
 
 * use KLU, because Sparse can spend most of a run re-pivoting

@@ -11,19 +11,20 @@ rphi_n phi_n_src phi_n 1k
 rphib phib_src phib 1k
 
 * tolerances for the unpowered buffers' floating outputs
-* With 1e-15 the ramp stops with 'timestep too small' on phi_n_src at 0.46 ms at ss_1v08_0c, where
-* that node floats near 94 mV on leakage alone; with 1e-16 it runs through.
-.option abstol=1e-16 chgtol=1e-17
+* At ss_1v08_0c that node floats near 94 mV on leakage alone, and the ramp stops there with
+* 'timestep too small' at 0.46 ms under abstol 1e-15 or chgtol 1e-17; these run through.
+.option abstol=1e-16 chgtol=1e-18
 
 * input at the acceptance common mode, up with the supply, through the source resistance
 vsrc src 0 pwl(0 0 1m 0.6)
 rsrc src in 100k
 
 * filter and load
-xip vdd 0 in out phi_n phib nonius_pole
+xip vdd 0 dvdd in out phi_n phib nonius_pole
 cload out 0 2p
 
 .include $ROOT/netlist/nonius_pole.spice
+.include $ROOT/netlist/np_drivers.spice
 .include $ROOT/netlist/np_core.spice
 
 * use KLU, because Sparse can spend most of a run re-pivoting

@@ -1,16 +1,14 @@
 switch on-resistance at mid-rail
 * supplies
 vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
 * generator outputs as DC levels: track for S1, hold for S2
 vphi_n phi_n_in 0 0
 vphib phib_in 0 {dvdd}
 
-* switch drivers on VDD, as in the IP
-xphi phi phi_n_in vdd 0 sg13g2_inv_1
-xphi_n phi_n phi_n_in vdd 0 sg13g2_buf_1
-xphib phib phib_in vdd 0 sg13g2_buf_1
-xphib_n phib_n phib_in vdd 0 sg13g2_inv_1
+* switch drivers, as in the IP
+xdrivers vdd 0 dvdd phi_n_in phib_in phi phi_n phib phib_n np_drivers
 
 * each switch between two measuring sources 1 mV apart about 0.6 V
 vs1a s1a 0 0.6005
@@ -19,6 +17,8 @@ xs1 s1a s1b phi phi_n vdd 0 np_tg
 vs2a s2a 0 0.6005
 vs2b s2b 0 0.5995
 xs2 s2a s2b phib phib_n vdd 0 np_tg
+
+.include $ROOT/netlist/np_drivers.spice
 
 .control
 save phi phi_n phib phib_n i(vs1a) i(vs1b) i(vs2a) i(vs2b)

@@ -2,6 +2,7 @@ reference start-up from a 1 ms supply ramp
 * supplies ramped from 0 V: the reference alone on vref
 vref vdd 0 pwl(0 0 1m {vdd})
 vana vdda 0 pwl(0 0 1m {vdd})
+vdig dvdd 0 pwl(0 0 1m {dvdd})
 
 * tolerances for picoamp currents
 * With the default 1e-14 current tolerance the slow, cold ramp of the matched reference stops with

@@ -6,6 +6,7 @@ reference recovery from a supply dip
 * (1.2 V to 0.3 V at typical) for 1 ms.
 vref vdd 0 pwl(0 0 1m {vdd} 3m {vdd} 3.01m {0.25*vdd} 4m {0.25*vdd} 4.01m {vdd})
 vana vdda 0 pwl(0 0 1m {vdd} 3m {vdd} 3.01m {0.25*vdd} 4m {0.25*vdd} 4.01m {vdd})
+vdig dvdd 0 pwl(0 0 1m {dvdd} 3m {dvdd} 3.01m {0.25*dvdd} 4m {0.25*dvdd} 4.01m {dvdd})
 
 * tolerances for picoamp currents, as in the other start decks
 .option abstol=1e-15 chgtol=1e-17

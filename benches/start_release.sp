@@ -4,6 +4,7 @@ reference restart after a forced zero-current state
 * source stepping failed) and then stopped with 'timestep too small' on the diode stack.
 vref vdd 0 pwl(0 0 1m {vdd})
 vana vdda 0 pwl(0 0 1m {vdd})
+vdig dvdd 0 pwl(0 0 1m {dvdd})
 
 * reference
 xref vdd 0 ibn_gm ibn_out ibn_hold np_iref

@@ -2,6 +2,7 @@ reference start-up from a 100 ms supply ramp
 * supplies ramped from 0 V: the reference alone on vref
 vref vdd 0 pwl(0 0 100m {vdd})
 vana vdda 0 pwl(0 0 100m {vdd})
+vdig dvdd 0 pwl(0 0 100m {dvdd})
 
 * tolerances for femtoamp currents
 * With the default 1 pA current tolerance the slow, cold start stopped with 'timestep too small' on

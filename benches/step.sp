@@ -6,18 +6,20 @@ vrst rst_n_a 0 pwl(0 0 1u 0 1.002u {dvdd})
 .model generator d_cosim simulation="ivlng" delay=10u sim_args=["$ROOT/build/rtl/np_dutygen.vvp" "+period=1000" "+duty=100"]
 .include generator.inc
 
-* supply
+* supplies
 vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
 * 50 mV step through the source resistance
 vsrc src 0 pwl(0 0.575 1m 0.575 1.001m 0.625)
 rsrc src in 100k
 
 * filter and load
-xip vdd 0 in out phi_n phib nonius_pole
+xip vdd 0 dvdd in out phi_n phib nonius_pole
 cload out 0 2p
 
 .include $ROOT/netlist/nonius_pole.spice
+.include $ROOT/netlist/np_drivers.spice
 .include $ROOT/netlist/np_core.spice
 
 * use KLU, because Sparse can spend most of a run re-pivoting

@@ -8,6 +8,7 @@ vrst rst_n_a 0 pwl(0 0 1u 0 1.002u {dvdd})
 
 * supplies
 vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
 * Source through the source resistance: at the operating point's level for seven periods, then
 * 50 mV above it, then 50 mV below, each for seven periods. A window moves about 0.13 fC
@@ -17,7 +18,7 @@ vsrc src 0 pwl(0 0.6 7.5m 0.6 7.501m 0.65 14.5m 0.65 14.501m 0.55)
 rsrc src in 100k
 
 * filter and load
-xip vdd 0 in out phi_n phib nonius_pole
+xip vdd 0 dvdd in out phi_n phib nonius_pole
 cload out 0 2p
 
 * Copy of the filter whose capacitor node a source holds at the filter's level, for the current
@@ -34,10 +35,7 @@ rphib_h phib_src phib_h 1k
 xcore_h vdd 0 in_h out_h cap_h ota_h phi_h phi_n_gate_h phib_gate_h phib_n_h ibn_gm_h ibn_out_h ibn_hold_h np_core
 vcap_h cap_h 0 {cap_level}
 xref_h vdd 0 ibn_gm_h ibn_out_h ibn_hold_h np_iref
-xphi_h phi_h phi_n_h vdd 0 sg13g2_inv_1
-xphi_n_h phi_n_gate_h phi_n_h vdd 0 sg13g2_buf_1
-xphib_h phib_gate_h phib_h vdd 0 sg13g2_buf_1
-xphib_n_h phib_n_h phib_h vdd 0 sg13g2_inv_1
+xdrivers_h vdd 0 dvdd phi_n_h phib_h phi_h phi_n_gate_h phib_gate_h phib_n_h np_drivers
 cw_out_h out_h 0 10f
 cw_in_h in_h 0 10f
 cw_ibn_gm_h ibn_gm_h 0 5f
@@ -68,6 +66,7 @@ xcap_r ramp_c 0 np_cap
 .option gmin=1e-15
 
 .include $ROOT/netlist/nonius_pole.spice
+.include $ROOT/netlist/np_drivers.spice
 .include $ROOT/netlist/np_core.spice
 
 * use KLU, because Sparse can spend most of a run re-pivoting
