@@ -263,17 +263,35 @@ the drawn core R15 to R23.
      - With the logic supply off, the four kit drivers sit near 0 V, both switches conduct, and the
        filter stops following its input (out − in −50.4 mV at tt).
      - Medium
-     - An unpowered or low logic side decodes to track, or a stated power sequence held by a case.
-     - A power-up case with DVDD off, then lagging VDD, printing out − in (own row).
-     - Not built yet (pending: review_R20).
+     - The gate lines are driven from VDD (np_drivers): a kit inverter on DVDD makes each phase's
+       complement, a cross-coupled level shifter (np_ls) takes the phase onto VDD with a weak
+       pull-up gated by DVDD that holds its output high (track) while DVDD is off, and the four kit
+       cells on VDD make the gate lines. Kit cells on VDD fed straight from DVDD were tried first
+       and leak 1.62 µA at ff_1v32_70c with DVDD 0.24 V below VDD (failure notes).
+     - Own rows power_off and power_lag from benches/power.sp: VDD ramped in 1 ms, DVDD held at
+       0 V for 20 ms, then ramped in 1 ms with the generator in reset; out − in over the
+       millisecond before DVDD rises, and its largest excursion over 4 ms from then.
+     - Before the fix, −58.5, −83.0 and −87.1 mV at tt, ss_1v08_0c and ff_1v32_70c. With np_drivers
+       (`signoff sim signoff/nonius_pole.toml power` of commit 5c4fbbd): power_off +0.05, −0.18 and
+       +0.04 mV, power_lag 0.10, 0.12 and 0.04 mV. idd at tt 24.1 nA (23.1 nA with the drivers
+       on DVDD); at ff_1v32_70c 40.7 nA, and 42.4 nA with DVDD at 1.08 V.
    * - R21
      - The step measurement never reads the source, so an inverted, low-gain or offset response
        gives the same cut-off as a good one and passes fc_typ and fc_corners.
      - Medium
-     - The fit reads the source and fails a record whose final value, swing sign or swing size
-       is off.
-     - Pytest cases of the measurement with those three records.
-     - Not built yet (pending: review_R21).
+     - analysis/step_fit.py reads v(src) and fails a record whose fitted final value lies more
+       than 5 mV from the source's, whose swing extrapolated to the source's edge has the other
+       sign, or whose swing is more than 10% off the step. The model bench applies the same check
+       to its short record, whose final value it holds at the source's, so there a wrong level
+       shows as a wrong cut-off that model_fc fails. The offset fit already failed an inverted
+       doublet response (a misfit) and a tenth of it (too small to pin τ); the acquisition time
+       reads out − in; the start-up measurement fails a branch below a quarter of its current.
+     - tests/test_step_fit.py: the 0.525, 0.580 and 0.655 V records fail, an inverted swing onto
+       the right final value fails, gains of 0.5, 0.85, 1.15 and 2 fail and 0.95 and 1.05 pass, a
+       flat source and a missing source column fail; tests/test_offset_fit.py: a tenth of the
+       doublet response fails.
+     - Pytest passes. The tt step of the drawn core passes the checks: final value 0.62538 V,
+       swing 50.42 mV from the source's edge, fc 9.844 Hz.
    * - R22
      - The switch-closed noise estimate credits B1 with about a tenth of the noise it adds when
        the filter runs (14.1 µVrms shaped by 1 − H at 10 Hz against about 1.4 µVrms).

@@ -12,13 +12,14 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 ## Block diagram
 
 ```
-  VDD (analog)                                           DVDD (generator and switch drivers)
+  VDD (analog and switch drivers)                       DVDD (generator, may be off)
   in ──┐                                                 clk 10 MHz, rst_n, period[13:0], duty[13:0]
        │ inp   ┌──────────┐ ota   ┌─────┐ cap                  ┌─────────────┐
        └──────►│  np_gm   ├───┬──►│ S1  ├──┬────────┐          │ np_dutygen  ├─► phi_n, phib
   out ────────►│ doublet  │   │   │ phi │  │        │          └─────────────┘
-      inn      └────┬─────┘   │   └─────┘ ═╪═ np_cap│           kit cells make phi, phi_n,
-                    │ibn_gm   │   ┌─────┐  │ 40 pF  │           phib and phib_n
+      inn      └────┬─────┘   │   └─────┘ ═╪═ np_cap│           np_drivers: level shifters
+                    │ibn_gm   │   ┌─────┐  │ 40 pF  │           onto VDD, kit cells make phi,
+                    │         │   │     │  │        │           phi_n, phib and phib_n
                     │         └───┤ S2  │◄─┤        │
                ┌────┴─────┐       │ phib│  │  ┌─────┴────┐
                │ np_iref  │       └─────┘  └─►│ np_hold  │ B2 holds ota at the capacitor voltage
@@ -36,8 +37,10 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 | np_hold | xschem/np_hold.sch | B2, two-stage unity-gain buffer with Miller compensation, low output impedance |
 | np_tg | xschem/np_tg.sch | minimum-size transmission gate, used for S1 and S2 |
 | np_cap | xschem/np_cap.sch | 40 pF of cap_cmim, bottom plate to VSS |
+| np_ls | xschem/np_ls.sch | cross-coupled level shifter from DVDD onto VDD, its output high (track) while DVDD is off |
+| np_drivers | netlist/np_drivers.spice | the phases' complements on DVDD, two np_ls and the four kit gate-line drivers on VDD |
 | np_core | netlist/np_core.spice, layout/np_core.tcl | transconductor, both buffers and both switches, drawn in Magic |
-| nonius_pole | netlist/nonius_pole.spice | the IP: core, reference, capacitor, switch drivers and estimated wire loads |
+| nonius_pole | netlist/nonius_pole.spice | the IP: core, reference, capacitor, np_drivers and estimated wire loads |
 | np_dutygen | rtl/np_dutygen.sv | duty-cycle generator, two non-overlapping phases from a 10 MHz master clock |
 
 ## Ports
@@ -46,7 +49,7 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 |---|---|---|
 | VDD | supply | analog supply, 1.08 to 1.32 V |
 | VSS | supply | ground |
-| DVDD | supply | switch drivers, from the logic supply |
+| DVDD | supply | logic supply, for the phases' complements; may lag VDD or stay off |
 | in | input | filter input, from a source of up to 100 kOhm |
 | out | output | filter output, up to 2 pF |
 | phi_n | input | from np_dutygen: low closes S1 |
@@ -55,10 +58,13 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 The generator takes the period P and the duty D in master cycles, so d = D/P. The codes are taken
 at a period boundary. D = 0 holds the output, and D ≥ P, P < 2 or reset give track (S1 closed,
 d = 1, cut-off about 100 Hz) for acquisition at power-up. Both generator outputs low means track,
-so a generator in reset leaves the filter following its input. An unpowered logic side does not:
-with DVDD at 0 V the kit drivers close both switches' PMOS halves, and a run made for the design
-review of the drawn core (finding R20, open) found the output 50 mV below the input at tt. Keep
-DVDD up whenever VDD is up. At P = 10000 and D = 1 (the 10 mHz mode) the model puts the cut-off
+so a generator in reset leaves the filter following its input. So does an unpowered logic side:
+the switch drivers sit on VDD behind level shifters whose outputs stay high while DVDD is off, so
+generator outputs at 0 V close S1 and open S2. The power bench holds DVDD off for 20 ms after VDD
+and then raises it with the generator in reset, and the output stays within 2 mV of the input at
+every corner (rows power_off and power_lag). DVDD may sit anywhere in 1.08 to 1.32 V whatever VDD
+is, since the level shifters draw no static current. DVDD rising before VDD has not been
+simulated. At P = 10000 and D = 1 (the 10 mHz mode) the model puts the cut-off
 at 10.0 mHz at tt, but at ff_1v32_70c the capacitor node's leakage exceeds what 0.01% duty can
 carry and the mode does not work (the datasheet, section "The 10 mHz mode").
 

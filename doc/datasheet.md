@@ -24,12 +24,17 @@ synthesised with sg13g2_stdcell). You supply a 10 MHz master clock and two 14-bi
           │
         np_iref (bias for np_gm, B1 and B2)
 
- clk, rst_n, period[13:0], duty[13:0] ──► np_dutygen ──► phi_n, phib ──► kit drivers on DVDD
+ clk, rst_n, period[13:0], duty[13:0] ──► np_dutygen ──► phi_n, phib ──► np_drivers (level shifters
+                                                                          and kit drivers on VDD)
 ```
 
 The output buffer B1 isolates the capacitor from the load, and its output closes the filter's loop
-at the transconductor's inverting input. Four kit cells on DVDD (sg13g2_inv_1 and sg13g2_buf_1)
-make the switches' gate lines from phi_n and phib.
+at the transconductor's inverting input. The switch drivers (np_drivers) take phi_n and phib at
+DVDD levels, make their complements with two kit inverters on DVDD, and shift both phases onto
+VDD with two cross-coupled level shifters (np_ls). Four kit cells on VDD (sg13g2_inv_1 and
+sg13g2_buf_1) then make the switches' gate lines. Each level shifter holds a weak pull-up gated by
+DVDD, so its output sits high while DVDD is off, and the gate lines then close S1 and open S2:
+the filter tracks its input whenever the logic side is unpowered.
 
 ## Ports
 
@@ -37,7 +42,7 @@ make the switches' gate lines from phi_n and phib.
 |---|---|---|---|
 | VDD | nonius_pole | supply | analog supply |
 | VSS | both | supply | ground |
-| DVDD | nonius_pole, np_dutygen | supply | switch drivers and generator |
+| DVDD | nonius_pole, np_dutygen | supply | generator, and the two inverters that make the phases' complements; may be off or lag VDD |
 | in | nonius_pole | input | filter input |
 | out | nonius_pole | output | filter output |
 | phi_n | both | generator to filter | low closes the main switch S1 |
@@ -83,10 +88,22 @@ switches phib and phi_n in the same instant, so S2 opens as S1 closes with no ga
 
 The figures below are simulated at a 0.6 V input common mode, with the input driven through
 100 kOhm and the output loaded with 2 pF. Other common modes, sources and loads have not been
-simulated. Keep DVDD up whenever VDD is up. No bench of this project covers DVDD off or lagging
-VDD yet; a run made for the design review of the drawn core (finding R20) found that with DVDD at
-0 V the unpowered drivers close both switches' PMOS halves and the output settles about 50 mV
-below the input at tt, so an unpowered generator does not leave the filter tracking.
+simulated.
+
+DVDD may lag VDD or stay off. With DVDD at 0 V the generator's outputs sit at 0 V, and the
+drivers on VDD decode that as track, so the filter follows its input. DVDD rising before VDD has
+not been simulated; the DVDD side reaches only gates on the VDD side, so it has no path to power
+VDD.
+The power bench (benches/power.sp) ramps VDD in 1 ms with an empty capacitor, holds DVDD at 0 V for
+20 ms and then ramps it in 1 ms with the generator in reset; its rows power_off and power_lag hold
+the output within 2 mV of the input before and after DVDD rises (table below). DVDD may also sit
+below or above VDD anywhere inside 1.08 to 1.32 V. The level shifters draw no static current for
+either level, so at ff_1v32_70c with DVDD at 1.08 V and VDD at 1.32 V the analog supply current rose
+from 40.7 to 42.4 nA, where kit cells on VDD fed straight from DVDD drew 1.62 µA. The drivers on
+VDD load the analog supply with about 1 nA at tt: idd is 24.1 nA, against 23.1 nA with the drivers
+on DVDD in the clean-clone CI run of commit 1271180. These figures come from `signoff sim
+signoff/nonius_pole.toml idd` runs of commit 5c4fbbd on 2026-12-24 (core extracted; np_ls, np_iref
+and np_cap schematics).
 
 ## Electrical characteristics
 
@@ -220,7 +237,8 @@ Input-referred noise density of the transconductor and of the output buffer B1 a
 The core (transconductor, both buffers and both switches) is drawn in Magic. signoff's core
 configuration checks its DRC, LVS, the capacitance on the transconductor's output and its area;
 the rows c_ota and core_area stand in the table above when it is generated from that run. The
-reference and the 40 pF capacitor are simulated from their schematics and have no layout yet. The
+reference, the 40 pF capacitor and the level shifters are simulated from their schematics and have
+no layout yet. The
 plot below is made by `make layout-plot` from the GDS that `make layout` draws.
 
 ![Core layout](np_core_layout.png)
@@ -228,12 +246,12 @@ plot below is made by `make layout-plot` from the GDS that `make layout` draws.
 ## Limitations
 
 - Only a 0.6 V input common mode, a 100 kOhm source and a 2 pF load have been simulated.
-- The reference (np_iref) and the capacitor (np_cap) are schematics in every simulation of the
-  whole filter, so no figure is from a fully extracted filter yet.
+- The reference (np_iref), the capacitor (np_cap) and the level shifters (np_ls) are schematics in
+  every simulation of the whole filter, so no figure is from a fully extracted filter yet.
 - The noise row is a switch-closed `.noise` estimate, as the noise section explains. It is not a
   measurement of the clocked filter.
 - The offset sigma is signed off at tt alone.
-- No bench of this project covers DVDD off or lagging VDD; see Operating conditions.
+- DVDD rising before VDD has not been simulated; see Operating conditions.
 - The dynamic range at ff_1v32_70c (80.2 dB) is a lower bound: there THD stays below 1% up to
   500 mV, the largest amplitude that the model's transconductor grid (outputs of 0.10 to 1.20 V)
   holds.

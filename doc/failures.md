@@ -330,6 +330,16 @@ bench.
 only its NMOS conducted, and printed ohms under a name in megohms. It now uses the IP's driver
 chain, measures 1 mV across each switch and averages the currents at both ends.
 
+**The step fit passed a broken response.** analysis/step_fit.py read only v(out), so a staircase with
+τ = 16 ms gave fc = 9.866 Hz whether it ended at the source's 0.625 V, at 0.525 V (inverted), at
+0.580 V (a tenth of the gain) or at 0.655 V (30 mV off), and each would have met fc_typ. Fix: the
+fit reads the source too, and fails a record whose fitted final value lies more than 5 mV from the
+source's, whose swing, extrapolated back to the source's edge, has the other sign, or whose swing
+is more than 10% off the step (tests/test_step_fit.py). The tt step on the drawn core passes those
+checks with a final value of 0.62538 V and a swing of 50.42 mV. The model bench holds its short
+fit's final value at the source's, so there a wrong level shows as a wrong cut-off, which model_fc
+then fails against the model (0.86 and 17.7 Hz for the 0.580 V and 0.655 V records).
+
 ## Transconductor layout (np_gm)
 
 **Series-stack dummies kept by LVS.** The first end dummies were series stacks with floating
@@ -424,3 +434,35 @@ those resistors only to tens of femtoamperes: a lone np_cap fed a known 44.6 fA 
 leakage from a copy of the filter whose capacitor node a source holds at the filter's level
 (45.4 fA at tt; 50 fA injected into it read +50.00 fA). Not fixed: the rounding inside each
 window's 12 µs measuring interval, about 0.3 mV of the mode's offset.
+
+## Logic supply and switch drivers (np_drivers, np_ls)
+
+**An unpowered logic side closed both switches.** The four kit drivers sat on DVDD. With DVDD at
+0 V their outputs sit near 0 V, so both PMOS halves of S1 and S2 conduct, B2 drives the capacitor
+through both switches, and the filter stops following its input. The power bench (VDD ramped in
+1 ms, DVDD held at 0 V for 20 ms) gave out − in of −58.5 mV at tt, −83.0 mV at ss_1v08_0c (with
+reltol 1e-4, the only setting that ran through there) and −87.1 mV at ff_1v32_70c over the
+millisecond before DVDD rose. Fix: the gate lines are driven from VDD, so generator outputs at
+0 V, in reset or unpowered, decode to track: +0.05, −0.18 and +0.04 mV.
+
+**Kit drivers on VDD fed from DVDD leak where DVDD sits below VDD.** The first fix put the four kit
+cells on VDD with their inputs straight from the generator. A high input at DVDD then leaves each
+input stage's PMOS 0.24 V short of off when DVDD is 1.08 V and VDD 1.32 V: idd at ff_1v32_70c went
+from 41.3 nA to 58.7, 110.5 and 1,623 nA with DVDD 50, 100 and 240 mV below VDD (at tt 0.4 and
+1.9 nA more for 50 and 100 mV). Fix: a cross-coupled level shifter (np_ls) for each phase, its
+complement made by a kit inverter on DVDD, in front of the kit cells on VDD; a weak, long PMOS
+pull-up gated by DVDD sets its output high (track) while DVDD is off. idd at ff_1v32_70c is 40.7 nA
+with DVDD at 1.32 V and 42.4 nA at 1.08 V; at tt it is 24.1 nA, about 1 nA above the drivers on
+DVDD.
+
+**The level shifters' instances had their output first.** The first np_drivers netlist named the
+level shifters' output as their first port, where np_ls takes in, in_b, dvdd, out. The power bench
+still read track (both phases low), but the ron bench, which sets S2 closed, printed phib at 70 mV
+and phib_n at 1.2 V, and ron_s2 at 2e10 kOhm. Fix: the ports in np_ls's order; ron_s1 and ron_s2
+came back to 27.99, 375.9 and 7.60 kOhm at tt, ss_1v08_0c and ff_1v32_70c, as before the change.
+
+**The power bench stopped on the unpowered buffers' outputs.** The generator's outputs in the bench
+come from kit buffers on DVDD; with DVDD at 0 V their outputs float near 94 mV on leakage alone at
+ss_1v08_0c, and the VDD ramp stopped at 0.46 ms with 'timestep too small' on that node (abstol
+1e-15 with the kit drivers, chgtol 1e-17 with the level shifters). Fix: the bench's own tolerances,
+abstol 1e-16 and chgtol 1e-18; every corner runs through in 17 to 38 s.
