@@ -379,7 +379,8 @@ def main(argv=None, loader=None):
         if args.doc:
             if not args.doc.is_file():
                 raise MeasurementError(f"no {args.doc}")
-            sources = " ".join(dict.fromkeys(str(folder) for folder in (args.run, args.model_run or args.run)))
+            # Name the runs, never their folders, which belong to one machine
+            sources = "; ".join(dict.fromkeys(source.label for source in (run, model_run)))
             text = replace_block(args.doc.read_text(), "plots", section(drawn, args.skip, args.out, args.doc), sources,
                                  args.doc, GENERATOR)
     except MeasurementError as error:

@@ -516,9 +516,10 @@ def main(argv=None):
         noise = noise_text(runs[0])
         if not args.doc.is_file():
             raise MeasurementError(f"no {args.doc}")
-        source = " ".join(str(folder) for folder in args.run)
+        # Name the runs, never their folders, which belong to one machine
+        source = "; ".join(run.label for run in runs)
         text = replace_block(args.doc.read_text(), "table", tables, source, args.doc)
-        text = replace_block(text, "noise", noise, args.run[0], args.doc)
+        text = replace_block(text, "noise", noise, runs[0].label, args.doc)
     except MeasurementError as error:
         print(f"datasheet_table: {error}; {args.doc} left as it was", file=sys.stderr)
         return 1
