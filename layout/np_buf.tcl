@@ -24,16 +24,18 @@ set gl [lindex [dict get $b gate] 0]
 set gr [lindex [dict get $b gate] 1]
 np::wire metal2 [lindex $gl 0] $yi [lindex $gr 0] $yi 0.38
 
-# input pair A B B A (A: inp, drain mirror; B: inn, drain out), eight 0.5u/0.13u each;
-# the B spines meet in the middle, so that both sides share one centroid
+# input pair A B B A (A: inp, drain mirror; B: inn, drain out), twelve 0.6u/0.18u each,
+# centred over the bias row; the B spines meet in the middle, so that both sides share one
+# centroid
 set yt [expr {$bh + 0.64}]
 set yp [expr {$bh + 0.99}]
 set ya [expr {$yp + 0.75}]
 set yb [expr {$yp + 2.25}]
-set a1 [np::stack 0.6 $yp 8 0.5 0.13 -spine left -gatey $ya]
-set b1 [np::stack 1.64 $yp 8 0.5 0.13 -spine right -gatey $yb]
-set b2 [np::stack 2.8 $yp 8 0.5 0.13 -spine left -gatey $yb]
-set a2 [np::stack 3.84 $yp 8 0.5 0.13 -spine right -gatey $ya]
+set xp [expr {($d1 + $d2)/2 - 2.07}]
+set a1 [np::stack $xp $yp 12 0.6 0.18 -spine left -gatey $ya]
+set b1 [np::stack [expr {$xp + 1.14}] $yp 12 0.6 0.18 -spine right -gatey $yb]
+set b2 [np::stack [expr {$xp + 2.4}] $yp 12 0.6 0.18 -spine left -gatey $yb]
+set a2 [np::stack [expr {$xp + 3.54}] $yp 12 0.6 0.18 -spine right -gatey $ya]
 set ph [expr {[dict get $a1 ytop] - $yp}]
 np::dummy [expr {[dict get $a1 xl] - 0.57}] $yp 0.5 $ph nmos
 np::dummy [expr {[dict get $a2 xr] + 0.07}] $yp 0.5 $ph nmos
@@ -58,31 +60,41 @@ lassign [lindex [dict get $b1 gate] 0] xinn yinn
 np::via1 $xinn $yinn
 np::via2 $xinn $yinn
 
-# mirror, 0.5u/4u a side twice, over the pair's columns: A B B A, gates on mirror
-set yq [expr {[dict get $a1 ytop] + 0.62}]
-set offs [list [expr {$xa1 - 0.25}] [expr {$xb1 - 0.25}] [expr {$xb2 - 0.25}] [expr {$xa2 - 0.25}]]
-set m [np::stack 0 $yq 1 0.5 4 -type pmos -offsets $offs -spine both -stub 0.35]
+# mirror, 2u/10u a strip, A B B A centred over the pair (strips 2.21 apart), gates on mirror
+set xc [expr {($xa1 + $xa2)/2}]
+set yo [expr {[dict get $a1 ytop] + 0.6}]
+set ym [expr {$yo + 0.7}]
+set yq [expr {$ym + 0.95}]
+set m [np::stack [expr {$xc - 1.5*2.21 - 1}] $yq 1 2 10 -type pmos -strips 4 -spine both -stub 0.5]
+lassign [dict get $m xs] xma1 xmb1 xmb2 xma2
 set mh [expr {[dict get $m ytop] - $yq}]
 np::dummy [expr {[dict get $m xl] - 0.57}] $yq 0.5 $mh pmos
 np::dummy [expr {[dict get $m xr] + 0.07}] $yq 0.5 $mh pmos
 
-# drains straight down onto the pair's drains; mirror and out tracks on metal2
-set ym [expr {[dict get $a1 ytop] + 0.02}]
-set yo [expr {$ym + 0.6}]
-foreach xc [list $xa1 $xb1 $xb2 $xa2] {
-    np::wire metal1 $xc [dict get $a1 top] $xc [dict get $m bot] 0.36
+# drains: the A columns of both rows onto a metal2 bus (mirror), the B columns onto a metal1
+# bar (out) below it, which the A columns cross
+foreach x [list $xa1 $xa2] {
+    np::wire metal1 $x [dict get $a1 top] $x $ym 0.36
+    np::via1 $x $ym
 }
-np::via1 $xa1 $ym
-np::via1 $xa2 $ym
-np::via1 $xb1 $yo
-np::via1 $xb2 $yo
+foreach x [list $xma1 $xma2] {
+    np::wire metal1 $x [dict get $m bot] $x $ym 0.36
+    np::via1 $x $ym
+}
+foreach x [list $xb1 $xb2] {
+    np::wire metal1 $x [dict get $a1 top] $x $yo 0.36
+}
+foreach x [list $xmb1 $xmb2] {
+    np::wire metal1 $x [dict get $m bot] $x $yo 0.36
+}
+np::wire metal1 $xmb1 $yo $xmb2 $yo 0.36
+np::via1 $xc $yo
 foreach g [dict get $m gate] {
     lassign $g gx gy
     np::wire metal1 $gx $gy $gx $ym 0.21
     np::via1 $gx $ym
 }
 np::wire metal2 [lindex [lindex [dict get $m gate] 0] 0] $ym [lindex [lindex [dict get $m gate] 1] 0] $ym 0.38
-np::wire metal2 $xb1 $yo $xb2 $yo 0.38
 
 # well tap above the mirror, its metal the VDD rail; the well round both
 set yn [expr {[dict get $m ytop] + 0.22}]
@@ -96,7 +108,7 @@ np::pin VDD metal1 [expr {($xl + $xr)/2}] [expr {$yn + 0.5}]
 np::pin VSS metal1 $d1 -0.46
 np::pin inp metal3 [expr {($xa1 + $xa2)/2}] $ya
 np::pin inn metal3 $xinn $yinn
-np::pin out metal2 [expr {($xb1 + $xb2)/2}] $yo
+np::pin out metal2 $xc $yo
 np::pin ibn metal2 [expr {($d1 + $d2)/2}] $yi
 
 np::finish np_buf [file join [file dirname [info script]] .. build layout]

@@ -67,7 +67,26 @@ proc height {cell} {
     return [expr {[lindex $outline($cell) 3] - [lindex $outline($cell) 1]}]
 }
 place xb1 np_buf [left_of np_buf] [expr {-[lindex $outline(np_buf) 1]}]
-place xb2 np_hold [left_of np_hold] [expr {[height np_buf] + 3 - [lindex $outline(np_hold) 1]}]
+# B2 sits above B1. The transconductor's input stubs cross the channel to the in and out tracks,
+# so where one of B2's signal port rows would come within 1 um of them, B2 moves up until all
+# clear (its supply stubs end on the VDD and VSS tracks, short of those stubs).
+lassign [dict get $placed xgm inp] - yin1
+lassign [dict get $placed xgm inn] - yin2
+set below [expr {min($yin1, $yin2) - 1}]
+set above [expr {max($yin1, $yin2) + 1}]
+set yb2 [expr {[height np_buf] + 3 - [lindex $outline(np_hold) 1]}]
+set lowest {}
+set clash 0
+dict for {name pin} $pins(np_hold) {
+    if {$name in {VDD VSS}} { continue }
+    set y [expr {$yb2 + [lindex $pin 1]}]
+    if {$y > $below && $y < $above} { set clash 1 }
+    lappend lowest [lindex $pin 1]
+}
+if {$clash} {
+    set yb2 [expr {$above - [tcl::mathfunc::min {*}$lowest]}]
+}
+place xb2 np_hold [left_of np_hold] $yb2
 place xs2 np_tg [left_of np_tg] [expr {$yota - [height np_tg] - 4 - [lindex $outline(np_tg) 1]}]
 place xs1 np_tg [left_of np_tg] [expr {$yota + 4 - [lindex $outline(np_tg) 1]}]
 

@@ -180,6 +180,33 @@ prints B2's current in the track state too, so a collapsed reference shows.
 **B2's margin once extracted.** The drawn B2 lost about 2° of margin. Its Miller capacitor is
 now 14 by 14 µm (0.29 pF).
 
+**B1's running noise over its share.** B1 sits inside the loop, so its input noise reaches the
+output through 1 − H, and at the running cut-off of 10 Hz its 1/f noise (24.0 µV/√Hz at 1 Hz on
+the extracted cell) gave 14.6 µVrms over 0.1 to 10 Hz in the filter model against its 10 µV share.
+Two thirds of it came from the PMOS mirror (two 0.5u/4u a side, 4 µm²), a third from the pair
+(two strings a side of eight 0.5u/0.13u, 1 µm²). The mirror is now two 2u/10u a side (40 µm²) and
+the pair two strings a side of twelve 0.6u/0.18u (2.6 µm²): 11.7 µV/√Hz at 1 Hz and 7.3 µVrms
+running at tt, three quarters of it from the pair. The mirror pole costs about 2° of margin.
+
+**The pair's gate leakage on the capacitor node.** The inp gates sit on the capacitor, and thin
+gates leak at the 0.2 to 0.4 V of VGS they see, mostly at the units' source and drain edges. A
+pair of 0.75u/0.13u units with 2.25 times the old area drew 149 fA from the node at tt and 60 fA
+at ss_1v08_0c (B1 alone; 56 and 27 fA before): the node's total at ss_1v08_0c went from −15.7 to
+−37 fA, the 10 mHz mode's balance error passed 10 mV, its 50 mV step left the model's ±60 mV grid,
+and fc_10mhz gave no value there. A fourfold pair drew 284 fA at tt, more than the transconductor
+carries at 0.01% duty (about 150 fA). Units of 0.18 µm leak less and make less 1/f noise for their
+area, and still keep the follower's VGS at 0.17 V at ff_1v32_70c (0.25 µm units fell to 0.12 V).
+With them the node takes +23.1, −24.7 and 1,991 fA at tt, ss_1v08_0c and ff_1v32_70c (+44.6,
+−15.7 and 1,976 fA before), and the 10 mHz mode gives 10.07 and 9.58 mHz at tt and ss_1v08_0c.
+
+**B1's operating point in the model's noise deck.** With each mirror side two strings of two
+2u/10u in series (80 µm²), the extracted B1 in benches/model_noise.sp reached the first point of
+the transfer sweep (0.05 V in) at ss_1v08_0c only by ngspice's transient fallback, which the model
+bench refuses; the schematic converged. At 0.05 V the input units and the mirror are all off, and
+the strings' inner nodes hang on leakage. Single 2u/10u mirror devices, with no inner nodes,
+converge at all three corners, for about 0.3 µVrms more running noise; the cause was not isolated
+further.
+
 **Layout rules in the drawing procedures.** Narrow strips need 0.14 µm from their end contacts
 to the gate (Cnt.c); a square metal1 pad on a poly contact came too close to the strip's contact
 metal (M1.b); wide and narrow drain metal made notches (M1.b); a TopMetal1 landing pad offset from
@@ -373,6 +400,20 @@ downwards, each to a row of its own.
 flat extraction left the substrate and the n-wells as nets of their own, so every NMOS and PMOS
 body was open. VSS and VDD are now labelled on a substrate tap and a well tap of the core's own,
 wired to their tracks.
+
+**A tall mirror too far from a well tie.** The first drawing of the grown B1, with mirror strips of
+two 10 µm gates in series (21 µm tall), put P+ diffusion more than 20 µm from the tap above them
+(LU.a). The mirror now has single 10 µm gates, 11 µm tall, all within reach of that tap.
+
+**B1's pair and out bar.** The two inn spines merge only when the B strips' centres are the strip
+width plus 0.66 µm apart; drawn farther apart, their contacts came too close (Cnt.b, M1.b). The
+out vias of pair and mirror, 0.25 µm apart, broke V1.b, so out joins both rows on a metal1 bar
+with one via, 0.19 µm clear of the pair's drain stubs (0.09 µm had made a notch, M1.b).
+
+**out shorted to hold.** The taller first drawing of B1 lifted B2, whose inn and out ports then had
+their metal4 stubs on the rows of the transconductor's input stubs, which cross the channel to the
+in and out tracks; LVS found out and hold joined. np_core.tcl now moves B2 up until each of its
+signal port rows is 1 µm clear of those stubs; with the drawn B1, B2 sits directly above it.
 
 **Core area over its budget.** The core is 12,400 µm² against the plan's 10,000 µm², because the
 transconductor's long series stacks make it 36 by 177 µm, and the other cells and the wiring
