@@ -10,6 +10,9 @@ xout_load ibn_out ibn_out 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 xhold_load ibn_hold ibn_hold 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 vbias ibn_gm ibn 0
 
+* start the operating point from the reference's design state
+.include iref_op.inc
+
 * inputs about 0.6 V common mode
 vcommon common 0 0.6
 vdiff diff 0 0 ac 1
@@ -24,10 +27,12 @@ rhold hold out 1 noisy=0
 xgm vdd_gm 0 inp inn out ibn np_gm
 
 .control
-* operating point and supply current
+* operating point, supply current and the reference's output
 op
 let idd = (i(vsupply) + i(vbias)) * 1e9
 echo "idd_na = $&idd"
+let iref_na = i(vbias) * 1e9
+echo "iref_na = $&iref_na"
 
 * sweep and slope
 * The slope is a central difference over 4 mV, because the solver's 0.2 pA of scatter in the

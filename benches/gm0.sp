@@ -11,5 +11,8 @@ dc vdiff -2m 2m 0.5m
 let iout = i(vhold)
 let gm0_ns = (iout[8] - iout[0]) / 4m * 1e9
 echo "gm0_ns = $&gm0_ns"
+* the reference's output into the transconductor at zero input
+let iref_na = i(vbias)[4] * 1e9
+echo "iref_na = $&iref_na"
 .endc
 .end

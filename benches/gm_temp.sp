@@ -3,16 +3,22 @@ transconductance of np_gm at 0, 27 and 70 C
 .include gm_zero.inc
 
 .control
-* slope at zero input over 8 mV, one temperature at a time
+* slope at zero input over 8 mV and the reference's output, one temperature at a time
 option temp=0
 dc vdiff -4m 4m 4m
 let gm_ns = (i(vhold)[2] - i(vhold)[0]) / 8m * 1e9
+let iref_na = i(vbias)[1] * 1e9
+echo "iref_na = $&iref_na"
 option temp=27
 dc vdiff -4m 4m 4m
 let gm_ns = (i(vhold)[2] - i(vhold)[0]) / 8m * 1e9
+let iref_na = i(vbias)[1] * 1e9
+echo "iref_na = $&iref_na"
 option temp=70
 dc vdiff -4m 4m 4m
 let gm_ns = (i(vhold)[2] - i(vhold)[0]) / 8m * 1e9
+let iref_na = i(vbias)[1] * 1e9
+echo "iref_na = $&iref_na"
 
 * spread against 27 C
 let gm0_0c_ns = dc1.gm_ns

@@ -11,6 +11,9 @@ xdout dout dout 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 vhold ibn_hold dhold 0
 xdhold dhold dhold 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 
+* start the operating point from the reference's design state
+.include iref_op.inc
+
 .control
 save i(vdd) i(vgm) i(vout) i(vhold)
 

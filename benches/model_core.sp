@@ -1,6 +1,6 @@
 clocked terms of the drawn core, for the filter model
 * The capacitor voltage is held by vcap, so that the charge that reaches the capacitor is the
-* integral of its current. The phases come in as the generator's do, through 1 kOhm and the kit
+* integral of its current. The phases come in as the generator's do, through 1 kOhm and the IP's
 * drivers. One transient from the hold phase (S1 open, S2 closed) steps a probe current into ota
 * in each switch state, so that a single operating point serves every figure:
 *   0 to 150 us    hold; +1 nA from 40 to 120 us: B2's offset and the impedance through S2
@@ -19,6 +19,9 @@ vbias_gm ibn_gm_ref ibn_gm 0
 vbias_out ibn_out_ref ibn_out 0
 vbias_hold ibn_hold_ref ibn_hold 0
 
+* start the operating point from the reference's design state
+.include $ROOT/benches/iref_op.inc
+
 * phases
 vphib phib_src 0 pwl(0 {dvdd} 150u {dvdd} 150.0001u 0 160u 0 160.0001u {dvdd}
 + 200u {dvdd} 200.0001u 0 212.1u 0 212.1001u {dvdd} 230u {dvdd} 230.0001u 0)
@@ -27,11 +30,8 @@ vphi_n phi_n_src 0 pwl(0 {dvdd} 200.05u {dvdd} 200.0501u 0 210.05u 0 210.0501u {
 rphib phib_src phib_in 1k
 rphi_n phi_n_src phi_n_in 1k
 
-* switch drivers on DVDD, as in the IP
-xphi phi phi_n_in dvdd 0 sg13g2_inv_1
-xphi_n phi_n phi_n_in dvdd 0 sg13g2_buf_1
-xphib phib phib_in dvdd 0 sg13g2_buf_1
-xphib_n phib_n phib_in dvdd 0 sg13g2_inv_1
+* the IP's switch drivers: complements on DVDD, level shifters and gate stages on VDD
+xdrivers vdd 0 dvdd phi_n_in phib_in phi phi_n phib phib_n np_drivers
 
 * The input follows the output through the source resistance, so that B1's offset drives no
 * transconductor current.
@@ -56,13 +56,14 @@ rmain_dc main 0 1t
 
 * a lone hold switch, closed, between two sources 1 mV apart, on its own drivers
 vs2_phib s2_phib_in 0 {dvdd}
-xs2_phib s2_phib s2_phib_in dvdd 0 sg13g2_buf_1
-xs2_phib_n s2_phib_n s2_phib_in dvdd 0 sg13g2_inv_1
+xs2_drivers vdd 0 dvdd s2_phib_in s2_phib_in s2_phi s2_phi_n s2_phib s2_phib_n np_drivers
 vs2a s2a 0 0.6005
 vs2b s2b 0 0.5995
 xs2 s2a s2b s2_phib s2_phib_n vdd 0 np_tg
 
 .options klu
+
+.include $ROOT/netlist/np_drivers.spice
 
 .control
 set num_threads=1

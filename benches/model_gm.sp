@@ -11,6 +11,9 @@ xout_load ibn_out ibn_out 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 xhold_load ibn_hold ibn_hold 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 vbias ibn_gm ibn 0
 
+* start the operating point from the reference's design state
+.include $ROOT/benches/iref_op.inc
+
 * output voltage on inn, error on inp
 vout vo 0 0.6
 vdiff inp vo 0

@@ -9,6 +9,9 @@ xref vdd 0 ibn_gm ibn_out ibn_hold np_iref
 xhold_load ibn_hold ibn_hold 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 vbias ibn_gm ibn 0
 
+* start the operating point from the reference's design state
+.include $ROOT/benches/iref_op.inc
+
 * transconductor, inputs about 0.6 V common mode
 vcommon common 0 0.6
 vdiff diff 0 0 ac 1

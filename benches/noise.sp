@@ -21,6 +21,11 @@ cload out 0 2p
 .include $ROOT/netlist/np_drivers.spice
 .include $ROOT/netlist/np_core.spice
 
+* start the operating point from the reference's design state, as iref_op.inc one level down
+.nodeset v(xip.xref.g4)={vdd - 0.29} v(xip.xref.x)={vdd - 0.15} v(xip.xref.gs)={vdd - 0.70}
++ v(xip.xref.ng)=0.24
+.options itl1=500 itl2=200
+
 .control
 op
 let op_phi = v(xip.phi)
@@ -31,6 +36,13 @@ let op_phib = v(xip.phib_gate)
 echo "op_phib = $&op_phib"
 let op_phib_n = v(xip.phib_n)
 echo "op_phib_n = $&op_phib_n"
+* the reference's output into the transconductor: the channel currents of its eight units
+let iref = 0
+foreach unit 1 2 3 4 5 6 7 8
+  let iref = iref + @n.xip.xref.xmog{$unit}.nsg13_lv_pmos[ids]
+end
+let iref_na = iref * 1e9
+echo "iref_na = $&iref_na"
 
 noise v(out) vsrc dec 100 0.1 10
 setplot noise1

@@ -1,20 +1,26 @@
 capacitance on the transconductor's output in the drawn core
 * supplies
 vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
 
 * bias lines at VSS: the nanoamp bias adds no charge worth counting to the junctions and
 * overlaps on ota, and the core is measured alone
+* The unbiased core's inner nodes rest on femtoamperes of leakage: gmin stepping's last Newton
+* step needs 200 to 400 iterations at tt, and at ngspice's limit of 100 it fell back to a
+* transient, which stopped short of settling (phi at -0.19 mV, hold 53 mV below its DC level).
+* gmin 1e-15 as in the offset deck: dynamic gmin stepping then completes at tt and ff_1v32_70c;
+* at ss_1v08_0c it still ends in the transient settle, and c_ota moves < 0.001 fF across settings.
+.options itl1=500 itl2=200 gmin=1e-15
 
 * generator outputs as DC levels: S1 and S2 both open, so ota sees only its own load
 vphi_n phi_n_in 0 {dvdd}
 vphib phib_in 0 0
 
-* switch drivers on DVDD, as in the IP
-xphi phi phi_n_in dvdd 0 sg13g2_inv_1
-xphi_n phi_n phi_n_in dvdd 0 sg13g2_buf_1
-xphib phib phib_in dvdd 0 sg13g2_buf_1
-xphib_n phib_n phib_in dvdd 0 sg13g2_inv_1
+* the IP's gate stages on VDD; the level shifters in front of them in the IP only set their DC
+* inputs here, and this configuration holds the core alone
+xphi phi phi_n_in vdd 0 sg13g2_inv_1
+xphi_n phi_n phi_n_in vdd 0 sg13g2_buf_1
+xphib phib phib_in vdd 0 sg13g2_buf_1
+xphib_n phib_n phib_in vdd 0 sg13g2_inv_1
 
 * input through the source resistance, capacitor voltage and ota held by measuring sources
 vsrc src 0 0.6

@@ -1,12 +1,17 @@
 hold buffer loop gain in both switch states
 * supplies, the buffer on its own source so that its current prints apart
 vdd vdd 0 {vdd}
-vdd_b2 vdd_b2 0 {vdd}
 vdvdd dvdd 0 {dvdd}
+vdd_b2 vdd_b2 0 {vdd}
 
-* bias from the reference; its output-buffer unit into a diode like that buffer's own
-xref vdd 0 ibn_gm ibn_out ibn np_iref
+* bias from the reference, B2's through the ammeter vbias; its output-buffer unit into a diode
+* like that buffer's own
+xref vdd 0 ibn_gm ibn_out ibn_ref np_iref
+vbias ibn_ref ibn 0
 xout_load ibn_out ibn_out 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
+
+* start the operating point from the reference's design state
+.include iref_op.inc
 
 * capacitor voltage held by the measuring source
 vcap cap 0 0.6
@@ -15,11 +20,8 @@ vcap cap 0 0.6
 vphi_n phi_n_in 0 {dvdd}
 vphib phib_in 0 {dvdd}
 
-* switch drivers on DVDD, as in the IP
-xphi phi phi_n_in dvdd 0 sg13g2_inv_1
-xphi_n phi_n phi_n_in dvdd 0 sg13g2_buf_1
-xphib phib phib_in dvdd 0 sg13g2_buf_1
-xphib_n phib_n phib_in dvdd 0 sg13g2_inv_1
+* the IP's switch drivers: complements on DVDD, level shifters and gate stages on VDD
+xdrivers vdd 0 dvdd phi_n_in phib_in phi phi_n phib phib_n np_drivers
 
 * hold buffer, loop broken at inn by Tian's probe
 xb2 vdd_b2 0 cap feedback hold ibn np_hold
@@ -34,8 +36,10 @@ xgm vdd 0 cap cap ota ibn_gm np_gm
 * estimated wire load
 cwire ota 0 30f
 
+.include $ROOT/netlist/np_drivers.spice
+
 .control
-save hold ota feedback cap phi phi_n phib phib_n i(vdd) i(vdd_b2) i(vprobe)
+save hold ota feedback cap phi phi_n phib phib_n i(vdd) i(vdd_b2) i(vprobe) i(vbias)
 
 * hold phase: S2 closed, S1 open
 op
@@ -49,6 +53,8 @@ let offset_mv = (v(hold) - v(cap))*1e3
 echo "supply_na = $&supply_na"
 echo "b2_na = $&b2_na"
 echo "offset_mv = $&offset_mv"
+let iref_na = i(vbias)*1e9
+echo "iref_na = $&iref_na"
 
 ac dec 20 0.1 1g
 let forward = -v(hold)/v(feedback)
@@ -81,9 +87,10 @@ echo "track_phi = $&v(phi)"
 echo "track_phi_n = $&v(phi_n)"
 echo "track_phib = $&v(phib)"
 echo "track_phib_n = $&v(phib_n)"
-* a collapsed reference shows here
 let b2_track_na = -i(vdd_b2)*1e9
 echo "b2_track_na = $&b2_track_na"
+let iref_na = i(vbias)*1e9
+echo "iref_na = $&iref_na"
 
 ac dec 20 0.1 1g
 let forward = -v(hold)/v(feedback)

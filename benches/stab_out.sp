@@ -3,9 +3,14 @@ output buffer loop gain
 vdd vdd 0 {vdd}
 vdd_b1 vdd_b1 0 {vdd}
 
-* bias from the reference; its hold-buffer unit into a diode like that buffer's own
-xref vdd 0 ibn_gm ibn ibn_hold np_iref
+* bias from the reference, B1's through the ammeter vbias; its hold-buffer unit into a diode like
+* that buffer's own
+xref vdd 0 ibn_gm ibn_ref ibn_hold np_iref
+vbias ibn_ref ibn 0
 xhold_load ibn_hold ibn_hold 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
+
+* start the operating point from the reference's design state
+.include iref_op.inc
 
 * capacitor voltage held by the measuring source
 vcap cap 0 0.6
@@ -22,7 +27,7 @@ xgm vdd 0 cap out ota ibn_gm np_gm
 vota ota 0 0.6
 
 .control
-save out feedback cap i(vdd) i(vdd_b1) i(vprobe)
+save out feedback cap i(vdd) i(vdd_b1) i(vprobe) i(vbias)
 
 * operating point
 op
@@ -32,6 +37,8 @@ let offset_mv = (v(out) - v(cap))*1e3
 echo "supply_na = $&supply_na"
 echo "b1_na = $&b1_na"
 echo "offset_mv = $&offset_mv"
+let iref_na = i(vbias) * 1e9
+echo "iref_na = $&iref_na"
 
 * voltage injection
 ac dec 20 0.1 100meg

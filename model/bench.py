@@ -90,10 +90,10 @@ def simulate(name, body, folder, header, netlist, title):
 
 
 def block_deck(name):
-    """A bench deck less its title line, and its title."""
+    """A bench deck less its title line, and its title, with $ROOT filled in."""
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     title, _, body = text.partition("\n")
-    return title, body
+    return title, body.replace("$ROOT", str(ROOT))
 
 
 def step_deck(folder):

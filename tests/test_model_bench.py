@@ -84,6 +84,15 @@ def test_step_deck_uses_the_netlists_core(tmp_path):
     assert "$ROOT" not in body
 
 
+@pytest.mark.parametrize("name", ["model_gm", "model_noise", "model_core"])
+def test_block_decks_start_the_reference_in_its_design_state(name):
+    title, body = bench.block_deck(name)
+    nodeset = bench.ROOT / "benches" / "iref_op.inc"
+    assert "$ROOT" not in body
+    assert f".include {nodeset}" in body
+    assert nodeset.is_file()
+
+
 def test_bench_needs_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench.main() == 1
