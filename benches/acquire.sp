@@ -30,6 +30,8 @@ cload out 0 2p
 .options klu
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save v(vdd) v(in) v(out) v(xip.cap)
 * restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
 set xtrtol=7

@@ -12,7 +12,7 @@ xcap cap 0 np_cap
 cload out 0 2p
 
 * switch drivers, as in the IP
-xdrivers vdda 0 dvdd phi_n phib phi phi_n_gate phib_gate phib_n np_drivers
+xdrivers vdda 0 phi_n phib phi phi_n_gate phib_gate phib_n np_drivers
 
 * generator in reset for the whole run
 vrst rst_n_a 0 0

@@ -27,6 +27,8 @@ rhold hold out 1 noisy=0
 xgm vdd_gm 0 inp inn out ibn np_gm
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 * operating point, supply current and the reference's output
 op
 let idd = (i(vsupply) + i(vbias)) * 1e9

@@ -7,6 +7,8 @@ transconductance of np_gm at zero input, for the mismatch samples
 .include gm_zero.inc
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 dc vdiff -2m 2m 0.5m
 let iout = i(vhold)
 let gm0_ns = (iout[8] - iout[0]) / 4m * 1e9

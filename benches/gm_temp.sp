@@ -3,6 +3,8 @@ transconductance of np_gm at 0, 27 and 70 C
 .include gm_zero.inc
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 * slope at zero input over 8 mV and the reference's output, one temperature at a time
 option temp=0
 dc vdiff -4m 4m 4m

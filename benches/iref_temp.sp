@@ -15,6 +15,8 @@ xdhold dhold dhold 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 .include iref_op.inc
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save i(vdd) i(vgm) i(vout) i(vhold)
 
 * sweep the three temperatures

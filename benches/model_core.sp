@@ -30,8 +30,8 @@ vphi_n phi_n_src 0 pwl(0 {dvdd} 200.05u {dvdd} 200.0501u 0 210.05u 0 210.0501u {
 rphib phib_src phib_in 1k
 rphi_n phi_n_src phi_n_in 1k
 
-* the IP's switch drivers: complements on DVDD, level shifters and gate stages on VDD
-xdrivers vdd 0 dvdd phi_n_in phib_in phi phi_n phib phib_n np_drivers
+* the IP's switch drivers: four kit cells on VDD, fed from the phases
+xdrivers vdd 0 phi_n_in phib_in phi phi_n phib phib_n np_drivers
 
 * The input follows the output through the source resistance, so that B1's offset drives no
 * transconductor current.
@@ -56,7 +56,7 @@ rmain_dc main 0 1t
 
 * a lone hold switch, closed, between two sources 1 mV apart, on its own drivers
 vs2_phib s2_phib_in 0 {dvdd}
-xs2_drivers vdd 0 dvdd s2_phib_in s2_phib_in s2_phi s2_phi_n s2_phib s2_phib_n np_drivers
+xs2_drivers vdd 0 s2_phib_in s2_phib_in s2_phi s2_phi_n s2_phib s2_phib_n np_drivers
 vs2a s2a 0 0.6005
 vs2b s2b 0 0.5995
 xs2 s2a s2b s2_phib s2_phib_n vdd 0 np_tg

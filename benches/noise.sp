@@ -27,6 +27,8 @@ cload out 0 2p
 .options itl1=500 itl2=200
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 op
 let op_phi = v(xip.phi)
 echo "op_phi = $&op_phi"

@@ -45,6 +45,8 @@ cload out 0 2p
 .options klu
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save v(out) v(src) v(xip.phi) v(xip.phi_n_gate) v(xip.phib_gate) v(xip.phib_n)
 * restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
 set xtrtol=7

@@ -15,8 +15,7 @@ vdd vdd 0 {vdd}
 vphi_n phi_n_in 0 {dvdd}
 vphib phib_in 0 0
 
-* the IP's gate stages on VDD; the level shifters in front of them in the IP only set their DC
-* inputs here, and this configuration holds the core alone
+* the IP's gate-line drivers on VDD, fed with the generator's DC levels
 xphi phi phi_n_in vdd 0 sg13g2_inv_1
 xphi_n phi_n phi_n_in vdd 0 sg13g2_buf_1
 xphib phib phib_in vdd 0 sg13g2_buf_1
@@ -34,6 +33,8 @@ xcore vdd 0 in out cap ota phi phi_n phib phib_n 0 0 0 np_core
 .include $ROOT/netlist/np_core.spice
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save phi phi_n phib phib_n i(vota)
 op
 echo "phi = $&v(phi)"

@@ -31,6 +31,8 @@ cload out 0 2p
 .options klu
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save v(in) v(out) v(dvdd) v(xip.phi) v(xip.phi_n_gate) v(xip.phib_gate) v(xip.phib_n)
 tran 5u 24m 0 20u uic
 rusage all

@@ -8,7 +8,7 @@ vphi_n phi_n_in 0 0
 vphib phib_in 0 {dvdd}
 
 * switch drivers, as in the IP
-xdrivers vdd 0 dvdd phi_n_in phib_in phi phi_n phib phib_n np_drivers
+xdrivers vdd 0 phi_n_in phib_in phi phi_n phib phib_n np_drivers
 
 * each switch between two measuring sources 1 mV apart about 0.6 V
 vs1a s1a 0 0.6005
@@ -21,6 +21,8 @@ xs2 s2a s2b phib phib_n vdd 0 np_tg
 .include $ROOT/netlist/np_drivers.spice
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save phi phi_n phib phib_n i(vs1a) i(vs1b) i(vs2a) i(vs2b)
 op
 echo "phi = $&v(phi)"

@@ -20,8 +20,8 @@ vcap cap 0 0.6
 vphi_n phi_n_in 0 {dvdd}
 vphib phib_in 0 {dvdd}
 
-* the IP's switch drivers: complements on DVDD, level shifters and gate stages on VDD
-xdrivers vdd 0 dvdd phi_n_in phib_in phi phi_n phib phib_n np_drivers
+* the IP's switch drivers: four kit cells on VDD, fed from the phases
+xdrivers vdd 0 phi_n_in phib_in phi phi_n phib phib_n np_drivers
 
 * hold buffer, loop broken at inn by Tian's probe
 xb2 vdd_b2 0 cap feedback hold ibn np_hold
@@ -39,6 +39,8 @@ cwire ota 0 30f
 .include $ROOT/netlist/np_drivers.spice
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save hold ota feedback cap phi phi_n phib phib_n i(vdd) i(vdd_b2) i(vprobe) i(vbias)
 
 * hold phase: S2 closed, S1 open

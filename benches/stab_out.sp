@@ -27,6 +27,8 @@ xgm vdd 0 cap out ota ibn_gm np_gm
 vota ota 0 0.6
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save out feedback cap i(vdd) i(vdd_b1) i(vprobe) i(vbias)
 
 * operating point

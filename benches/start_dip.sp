@@ -22,6 +22,8 @@ vsrc src 0 pwl(0 0 1m 0.6 3m 0.6 3.01m 0.15 4m 0.15 4.01m 0.6)
 .options klu
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save v(vdd) i(vref) i(vgm) i(vout) i(vhold) v(phi) v(phi_n_gate) v(phib_gate) v(phib_n)
 * restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
 set xtrtol=7

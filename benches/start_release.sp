@@ -37,6 +37,8 @@ xclamp_n xref.ng force 0 0 sg13_lv_nmos w=0.15u l=10u ng=1 m=1
 .options klu
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save v(force_n) i(vref) i(vgm) i(vout) i(vhold) v(xref.sense) v(phi) v(phi_n_gate) v(phib_gate) v(phib_n)
 * restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
 set xtrtol=7

@@ -21,6 +21,8 @@ vsrc src 0 pwl(0 0 100m 0.6)
 .options klu
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save v(vdd) i(vref) i(vgm) i(vout) i(vhold)
 * restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit
 set xtrtol=7

@@ -35,7 +35,7 @@ rphib_h phib_src phib_h 1k
 xcore_h vdd 0 in_h out_h cap_h ota_h phi_h phi_n_gate_h phib_gate_h phib_n_h ibn_gm_h ibn_out_h ibn_hold_h np_core
 vcap_h cap_h 0 {cap_level}
 xref_h vdd 0 ibn_gm_h ibn_out_h ibn_hold_h np_iref
-xdrivers_h vdd 0 dvdd phi_n_h phib_h phi_h phi_n_gate_h phib_gate_h phib_n_h np_drivers
+xdrivers_h vdd 0 phi_n_h phib_h phi_h phi_n_gate_h phib_gate_h phib_n_h np_drivers
 cw_out_h out_h 0 10f
 cw_in_h in_h 0 10f
 cw_ibn_gm_h ibn_gm_h 0 5f
@@ -73,6 +73,8 @@ xcap_r ramp_c 0 np_cap
 .options klu
 
 .control
+* one thread a run: CI runs a deck on each core
+set num_threads=1
 save v(xip.cap) v(in) v(out) v(src) v(cm_r) i(vhold_r) v(ramp_c) i(vramp_c) v(xip.ota) i(vcap_h) v(cap_h) v(ota_h)
 + v(xip.phi) v(xip.phi_n_gate) v(xip.phib_gate) v(xip.phib_n) v(phi_h) v(phib_gate_h)
 * restore trtol 7, which the XSPICE devices cut to 1 for the whole circuit

@@ -263,18 +263,21 @@ the drawn core R15 to R23.
      - With the logic supply off, the four kit drivers sit near 0 V, both switches conduct, and the
        filter stops following its input (out − in −50.4 mV at tt).
      - Medium
-     - The gate lines are driven from VDD (np_drivers): a kit inverter on DVDD makes each phase's
-       complement, a cross-coupled level shifter (np_ls) takes the phase onto VDD with a weak
-       pull-up gated by DVDD that holds its output high (track) while DVDD is off, and the four kit
-       cells on VDD make the gate lines. Kit cells on VDD fed straight from DVDD were tried first
-       and leak 1.62 µA at ff_1v32_70c with DVDD 0.24 V below VDD (failure notes).
+     - The four kit gate-line drivers (np_drivers) sit on VDD, fed straight from the generator's
+       phases: outputs at 0 V, in reset or with DVDD off, close S1 and open S2 (track). A phase
+       high at a DVDD below VDD leaves each input PMOS partly on, so the datasheet asks for DVDD
+       at VDD's level (within 50 mV) while both are on. Cross-coupled level shifters on VDD, which
+       would have freed DVDD's level, were drawn and dropped: with them the whole filter's
+       transients stopped in ngspice (failure notes).
      - Own rows power_off and power_lag from benches/power.sp: VDD ramped in 1 ms, DVDD held at
        0 V for 20 ms, then ramped in 1 ms with the generator in reset; out − in over the
        millisecond before DVDD rises, and its largest excursion over 4 ms from then.
-     - Before the fix, −58.5, −83.0 and −87.1 mV at tt, ss_1v08_0c and ff_1v32_70c. With np_drivers
-       (`signoff sim signoff/nonius_pole.toml power` of commit 5c4fbbd): power_off +0.05, −0.18 and
-       +0.04 mV, power_lag 0.10, 0.12 and 0.04 mV. idd at tt 24.1 nA (23.1 nA with the drivers
-       on DVDD); at ff_1v32_70c 40.7 nA, and 42.4 nA with DVDD at 1.08 V.
+     - Before the fix, −58.5, −83.0 and −87.1 mV at tt, ss_1v08_0c and ff_1v32_70c. With the
+       drivers on VDD (`signoff sim signoff/nonius_pole.toml power` of 2026-12-25, the tree of
+       this row's commit): power_off +0.05, −0.19 and +0.04 mV, power_lag 0.10, 0.12 and 0.04 mV,
+       with the gate lines in track while DVDD is off. idd with DVDD 50, 100 and 240 mV below VDD
+       at ff_1v32_70c: 58.7, 110.5 and 1,623 nA against 41.3 nA (`signoff sim` runs of
+       2026-12-24, drivers on VDD).
    * - R21
      - The step measurement never reads the source, so an inverted, low-gain or offset response
        gives the same cut-off as a good one and passes fc_typ and fc_corners.

@@ -11,8 +11,10 @@ xref VDD VSS ibn_gm ibn_out ibn_hold np_iref
 
 * switch drivers
 * The four gate lines sit on VDD, so that generator outputs at 0 V, in reset or unpowered, close
-* S1 and open S2 (track). On DVDD, an unpowered logic side left both PMOS halves on.
-xdrivers VDD VSS DVDD phi_n phib phi phi_n_gate phib_gate phib_n np_drivers
+* S1 and open S2 (track). On DVDD, an unpowered logic side left both PMOS halves on. No device
+* of the IP sits on DVDD now; the port stays in the IP's port list, for the generator's supply
+* and the level that the phases arrive at, which must be VDD's.
+xdrivers VDD VSS phi_n phib phi phi_n_gate phib_gate phib_n np_drivers
 
 * estimated wire loads outside the drawn core
 cw_cap cap VSS 20f

@@ -37,8 +37,7 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 | np_hold | xschem/np_hold.sch | B2, two-stage unity-gain buffer with Miller compensation, low output impedance |
 | np_tg | xschem/np_tg.sch | minimum-size transmission gate, used for S1 and S2 |
 | np_cap | xschem/np_cap.sch | 40 pF of cap_cmim, bottom plate to VSS |
-| np_ls | xschem/np_ls.sch | cross-coupled level shifter from DVDD onto VDD, its output high (track) while DVDD is off |
-| np_drivers | netlist/np_drivers.spice | the phases' complements on DVDD, two np_ls and the four kit gate-line drivers on VDD |
+| np_drivers | netlist/np_drivers.spice | the four kit gate-line drivers on VDD, fed from the generator's phases |
 | np_core | netlist/np_core.spice, layout/np_core.tcl | transconductor, both buffers and both switches, drawn in Magic |
 | nonius_pole | netlist/nonius_pole.spice | the IP: core, reference, capacitor, np_drivers and estimated wire loads |
 | np_dutygen | rtl/np_dutygen.sv | duty-cycle generator, two non-overlapping phases from a 10 MHz master clock |
@@ -49,7 +48,7 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
 |---|---|---|
 | VDD | supply | analog supply, 1.08 to 1.32 V |
 | VSS | supply | ground |
-| DVDD | supply | logic supply, for the phases' complements; may lag VDD or stay off |
+| DVDD | supply | the generator's supply; no device of the IP sits on it; at VDD's level (within 50 mV) while on, may lag VDD or stay off |
 | in | input | filter input, from a source of up to 100 kOhm |
 | out | output | filter output, up to 2 pF |
 | phi_n | input | from np_dutygen: low closes S1 |
@@ -59,11 +58,12 @@ The generator takes the period P and the duty D in master cycles, so d = D/P. Th
 at a period boundary. D = 0 holds the output, and D ≥ P, P < 2 or reset give track (S1 closed,
 d = 1, cut-off about 100 Hz) for acquisition at power-up. Both generator outputs low means track,
 so a generator in reset leaves the filter following its input. So does an unpowered logic side:
-the switch drivers sit on VDD behind level shifters whose outputs stay high while DVDD is off, so
-generator outputs at 0 V close S1 and open S2. The power bench holds DVDD off for 20 ms after VDD
+the switch drivers are kit cells on VDD fed from the generator, so generator outputs at 0 V close
+S1 and open S2. The power bench holds DVDD off for 20 ms after VDD
 and then raises it with the generator in reset, and the output stays within 2 mV of the input at
-every corner (rows power_off and power_lag). DVDD may sit anywhere in 1.08 to 1.32 V whatever VDD
-is, since the level shifters draw no static current. DVDD rising before VDD has not been
+every corner (rows power_off and power_lag). While both are on, DVDD must sit within 50 mV of VDD:
+a phase high at a lower DVDD leaves the drivers' input PMOS partly on (idd at ff_1v32_70c 58.7 nA
+with DVDD 50 mV low, 1.62 µA with it 240 mV low; the datasheet, Operating conditions). DVDD rising before VDD has not been
 simulated. At P = 10000 and D = 1 (the 10 mHz mode) the model puts the cut-off
 at 10.0 mHz at tt, but at ff_1v32_70c the capacitor node's leakage exceeds what 0.01% duty can
 carry and the mode does not work (the datasheet, section "The 10 mHz mode").

@@ -24,17 +24,17 @@ synthesised with sg13g2_stdcell). You supply a 10 MHz master clock and two 14-bi
           │
         np_iref (bias for np_gm, B1 and B2)
 
- clk, rst_n, period[13:0], duty[13:0] ──► np_dutygen ──► phi_n, phib ──► np_drivers (level shifters
-                                                                          and kit drivers on VDD)
+ clk, rst_n, period[13:0], duty[13:0] ──► np_dutygen ──► phi_n, phib ──► np_drivers (kit drivers
+                                                                          on VDD)
 ```
 
 The output buffer B1 isolates the capacitor from the load, and its output closes the filter's loop
-at the transconductor's inverting input. The switch drivers (np_drivers) take phi_n and phib at
-DVDD levels, make their complements with two kit inverters on DVDD, and shift both phases onto
-VDD with two cross-coupled level shifters (np_ls). Four kit cells on VDD (sg13g2_inv_1 and
-sg13g2_buf_1) then make the switches' gate lines. Each level shifter holds a weak pull-up gated by
-DVDD, so its output sits high while DVDD is off, and the gate lines then close S1 and open S2:
-the filter tracks its input whenever the logic side is unpowered.
+at the transconductor's inverting input. The switch drivers (np_drivers) are four kit cells on VDD
+(sg13g2_inv_1 and sg13g2_buf_1), fed straight from the generator's phi_n and phib. Generator
+outputs at 0 V, in reset or with DVDD off, make them close S1 and open S2: the filter tracks its
+input whenever the logic side is unpowered. A phase high at DVDD leaves each input PMOS
+|VDD − DVDD| short of off, so DVDD must sit at VDD's level while both are on (Operating
+conditions).
 
 ## Ports
 
@@ -42,7 +42,7 @@ the filter tracks its input whenever the logic side is unpowered.
 |---|---|---|---|
 | VDD | nonius_pole | supply | analog supply |
 | VSS | both | supply | ground |
-| DVDD | nonius_pole, np_dutygen | supply | generator, and the two inverters that make the phases' complements; may be off or lag VDD |
+| DVDD | nonius_pole, np_dutygen | supply | the generator's supply (no device of nonius_pole sits on it); at VDD's level while on, may be off or lag VDD |
 | in | nonius_pole | input | filter input |
 | out | nonius_pole | output | filter output |
 | phi_n | both | generator to filter | low closes the main switch S1 |
@@ -83,6 +83,7 @@ switches phib and phi_n in the same instant, so S2 opens as S1 closes with no ga
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | VDD, DVDD | 1.08 | 1.2 | 1.32 | V |
+| DVDD − VDD, both on | −0.05 | 0 | +0.05 | V |
 | temperature | 0 | 27 | 70 | C |
 | master clock | | 10 | | MHz |
 
@@ -96,14 +97,14 @@ not been simulated; the DVDD side reaches only gates on the VDD side, so it has 
 VDD.
 The power bench (benches/power.sp) ramps VDD in 1 ms with an empty capacitor, holds DVDD at 0 V for
 20 ms and then ramps it in 1 ms with the generator in reset; its rows power_off and power_lag hold
-the output within 2 mV of the input before and after DVDD rises (table below). DVDD may also sit
-below or above VDD anywhere inside 1.08 to 1.32 V. The level shifters draw no static current for
-either level, so at ff_1v32_70c with DVDD at 1.08 V and VDD at 1.32 V the analog supply current rose
-from 40.7 to 42.4 nA, where kit cells on VDD fed straight from DVDD drew 1.62 µA. The drivers on
-VDD load the analog supply with about 1 nA at tt: idd is 24.1 nA, against 23.1 nA with the drivers
-on DVDD in the clean-clone CI run of commit 1271180. These figures come from `signoff sim
-signoff/nonius_pole.toml idd` runs of commit 5c4fbbd on 2026-12-24 (core extracted; np_ls, np_iref
-and np_cap schematics).
+the output within 2 mV of the input before and after DVDD rises (table below). While both supplies
+are on, DVDD must sit at VDD's level: with DVDD below VDD each driver's input PMOS conducts while
+its phase is high. `signoff sim signoff/nonius_pole.toml idd` runs of the drivers on VDD on
+2026-12-24 (core extracted; np_iref and np_cap schematics) gave idd at ff_1v32_70c of 41.3 nA with
+DVDD at VDD, and 58.7, 110.5 and 1,623 nA with DVDD 50, 100 and 240 mV below it; at tt 0.4 and
+1.9 nA more for 50 and 100 mV. Tie DVDD to VDD's supply, or keep the two within 50 mV. Level
+shifters that would free DVDD's level were drawn and dropped: they stopped the whole filter's
+transients in ngspice at the slow and fast corners.
 
 ## Electrical characteristics
 
@@ -246,8 +247,9 @@ plot below is made by `make layout-plot` from the GDS that `make layout` draws.
 ## Limitations
 
 - Only a 0.6 V input common mode, a 100 kOhm source and a 2 pF load have been simulated.
-- The reference (np_iref), the capacitor (np_cap) and the level shifters (np_ls) are schematics in
-  every simulation of the whole filter, so no figure is from a fully extracted filter yet.
+- The reference (np_iref) and the capacitor (np_cap) are schematics in every simulation of the
+  whole filter, so no figure is from a fully extracted filter yet.
+- DVDD must sit within 50 mV of VDD while both are on; see Operating conditions.
 - The noise row is a switch-closed `.noise` estimate, as the noise section explains. It is not a
   measurement of the clocked filter.
 - The offset sigma is signed off at tt alone.

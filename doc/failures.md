@@ -367,6 +367,28 @@ checks with a final value of 0.62538 V and a swing of 50.42 mV. The model bench 
 fit's final value at the source's, so there a wrong level shows as a wrong cut-off, which model_fc
 then fails against the model (0.86 and 17.7 Hz for the 0.580 V and 0.655 V records).
 
+**Small-signal figures from a half-started reference.** The gm, noise and stab benches reached
+their operating points by gmin stepping, where ngspice gives each step 50 Newton iterations
+(itl2) and the plain and the last solve 100 (itl1). Where a step gave up (gm at tt, gm sample 26 at ss_1v08_0c, stab_hold samples 3 and 23
+at ff_1v32_70c), source stepping or the transient fallback took over, and the fallback could stop
+with the reference half started: one output at 0.11 nA, and gm sample 26 printed 51.5 µV/√Hz at
+1 Hz against 9.8 in the other samples, which no row caught. Fix, in the benches: a nodeset of the
+reference's four gate lines at its tt design state (benches/iref_op.inc, within 70 mV of the
+settled values at every corner) and itl1 500, itl2 200; an ammeter in series with the reference output that biases each block, held by the
+rows iref_gm, iref_gm_temp, iref_out, iref_hold, iref_noise, iref_gm0_mc and iref_hold_mc at 1.0 to
+2.4 nA, so that a sample in a wrong state fails as a figure. The nodeset alone, with the default
+iteration limits, still sent one of 30 samples at ss_1v08_0c to the fallback.
+
+**c_ota from a transient settle.** ota_cap holds the core alone with its bias lines at VSS, as the
+row defines it, so the unbiased core's inner nodes rest on femtoamperes of leakage. gmin stepping's
+last step needed 200 to 400 iterations at tt, and at the default 100 the bench fell back to a
+transient that stopped short of settling (phi at −0.19 mV, hold 53 mV below its DC level). Fix:
+itl1 500, itl2 200 and gmin 1 fS, as the offset deck; dynamic gmin stepping then completes at
+tt and ff_1v32_70c. Not fixed: at ss_1v08_0c, at 0 C, no setting tried (gmin 0.1 pS to 10 aS, 5,000
+iterations, abstol, vntol, pivtol, nodesets of out, hold and the drain nodes) avoided the
+transient settle; c_ota there was 12.8643 fF with every setting (12.8642 fF at gmin 0.1 pS), so
+the settle moves the figure by less than 0.001 fF.
+
 ## Transconductor layout (np_gm)
 
 **Series-stack dummies kept by LVS.** The first end dummies were series stacks with floating
@@ -495,6 +517,22 @@ complement made by a kit inverter on DVDD, in front of the kit cells on VDD; a w
 pull-up gated by DVDD sets its output high (track) while DVDD is off. idd at ff_1v32_70c is 40.7 nA
 with DVDD at 1.32 V and 42.4 nA at 1.08 V; at tt it is 24.1 nA, about 1 nA above the drivers on
 DVDD.
+
+**The level shifters stopped the whole filter's transients.** The first clean-clone CI run with
+np_ls (2026-12-25) gave no value for fc_corners at ss_1v08_0c and ff_1v32_70c ('timestep too small'
+at 1.02125 ms and 7.3113 ms, each at an edge of the phases after the input step), for model_fc at
+ss_1v08_0c (the model's short step, the same way) and for one offset sample at tt (no operating
+point); the track operating point of stab_hold at ss_1v08_0c fell to ngspice's transient fallback
+and left the reference at 4.17 nA, which iref_hold failed. Hand runs of the ss_1v08_0c step to
+1.3 ms with abstol 1e-15 and 1e-16, chgtol 1e-15 and 1e-18, reltol 1e-4, trapezoidal or first-order
+gear integration, Sparse, rshunt, xtrtol 1, steps of 2 and 10 µs, 1 ns edges, generator delays of
+5 and 20 µs, 1 fF on each latch node, or the shifters without their DVDD-gated pull-up all stopped
+at a phase edge after the step. The kit cells on VDD fed straight from the phases ran through it,
+through the ff_1v32_70c step to 8 ms and through the offset sample's operating point. Cause not
+isolated: one inverter of the project's own on VDD in front of the kit cells stopped at the first
+edge too, while two kit inverters in front of them ran through. Fix: the kit cells on VDD fed
+from the phases, and DVDD held within 50 mV of VDD while both are on (datasheet); np_ls is gone.
+With the shifters the ff_1v32_70c step to 8 ms also cost 255 s of CPU against 152 s.
 
 **The level shifters' instances had their output first.** The first np_drivers netlist named the
 level shifters' output as their first port, where np_ls takes in, in_b, dvdd, out. The power bench
