@@ -237,16 +237,30 @@ the drawn core R15 to R23.
        ngspice's transient fallback, and a sample whose reference sits in a second state prints a
        wrong noise density or margin.
      - Medium
-     - Each such bench starts from an operating point it can vouch for (a guess at the
-       reference's design state, or a settle before the small-signal analysis) and prints the
-       reference's output current with a row.
+     - Each bench that holds the reference as xref starts from a nodeset of its four gate lines at
+       the tt design state (benches/iref_op.inc, within 70 mV of the settled values at every
+       corner) with itl1 500 and itl2 200, and reads the reference output that biases its block
+       through an ammeter. Own rows hold that current at 1.0 to 2.4 nA (design 1.5 nA at tt): iref_gm,
+       iref_gm_temp, iref_out, iref_hold, iref_noise, and over the mismatch samples iref_gm0_mc
+       and iref_hold_mc, so that a half-started (0.02 to 0.2 nA) or unsettled (about 4.4 nA)
+       reference fails as a figure. ota_cap sets itl1 500, itl2 200 and gmin 1 fS. The model
+       bench refuses a block deck whose reference output lies outside 0.5 to 5 nA
+       (tests/test_model_bench.py: the block decks carry the nodeset).
      - No fallback note in CI's signoff output; the reference's current printed and met in every
        sample.
-     - Not built yet (pending: review_R18). The clean-clone CI run of 2026-12-24 recorded in the
-       README still notes a fallback operating point in stab_hold (nonius_pole) and ota_cap
-       (core); their rows are met there (pm_hold at least 64.5°, pm_hold_mc at least 71.6°, c_ota
-       at most 12.86 fF). Tried in this review round: a nodeset of the reference's four gate lines
-       on a stab_hold sample at ff_1v32_70c still took gmin stepping.
+     - In the clean-clone CI run of commit eb7dca6 of 2026-12-25 (recorded in the README) every iref
+       row is met: 1.323 to 1.838 nA over the nominal benches and corners, 1.29 to 1.91 nA over the
+       90 gm0 samples and 1.80 to 1.90 nA over the 30 stab_hold samples at ff_1v32_70c, and
+       nonius_pole's output carries no fallback note. The first CI run of this change, with the
+       level shifters of R20, caught one: stab_hold's track operating point at ss_1v08_0c fell to
+       the transient fallback and left the reference at 4.17 nA, and iref_hold failed (failure
+       notes); with the kit drivers on VDD it converges by gmin stepping (1.327 nA, pm_hold
+       75.6°, where the fallback had given 64.5°). One note stays, in signoff/core.toml: ota_cap
+       at ss_1v08_0c. c_ota is defined with the bias off, so the unbiased core's inner nodes rest
+       on sub-femtoamp leakage at 0 C, and only ngspice's transient settle finds the point; gmin
+       0.1 pS to 10 aS, 5,000 iterations, abstol, vntol, pivtol and nodesets of out, hold and the
+       drain nodes were tried, and c_ota was 12.8643 fF with every setting (12.8642 fF at gmin
+       0.1 pS), so the settle moves the figure by less than 0.001 fF of its 30 fF limit.
    * - R19
      - The documents named the view "extracted" where signoff names it "on the schematic",
        because np_iref, np_cap and the kit's driver cells had no layout in those benches.
@@ -273,9 +287,9 @@ the drawn core R15 to R23.
        0 V for 20 ms, then ramped in 1 ms with the generator in reset; out − in over the
        millisecond before DVDD rises, and its largest excursion over 4 ms from then.
      - Before the fix, −58.5, −83.0 and −87.1 mV at tt, ss_1v08_0c and ff_1v32_70c. With the
-       drivers on VDD (`signoff sim signoff/nonius_pole.toml power` of 2026-12-25, the tree of
-       this row's commit): power_off +0.05, −0.19 and +0.04 mV, power_lag 0.10, 0.12 and 0.04 mV,
-       with the gate lines in track while DVDD is off. idd with DVDD 50, 100 and 240 mV below VDD
+       drivers on VDD, in the clean-clone CI run of commit eb7dca6 of 2026-12-25: power_off
+       +0.05, −0.19 and +0.04 mV, power_lag 0.10, 0.12 and 0.04 mV, with the gate lines in track
+       while DVDD is off; idd at tt 23.8 nA. idd with DVDD 50, 100 and 240 mV below VDD
        at ff_1v32_70c: 58.7, 110.5 and 1,623 nA against 41.3 nA (`signoff sim` runs of
        2026-12-24, drivers on VDD).
    * - R21
@@ -299,15 +313,19 @@ the drawn core R15 to R23.
      - The switch-closed noise estimate credits B1 with about a tenth of the noise it adds when
        the filter runs (14.1 µVrms shaped by 1 − H at 10 Hz against about 1.4 µVrms).
      - Low
-     - The model's run-mode noise takes B1's density shaped by 1 − H at the run-mode cut-off; the
-       datasheet states it.
-     - The model's noise term and its pytest case; the datasheet's noise line.
-     - Partly built. The model's running noise passes B1's density from `.noise` on B1 through
-       1 − H at the run-mode cut-off (tests/test_model.py, test_white_noise_through_first_order_pole:
-       a flat density through H and through 1 − H against the closed form). The model bench at tt,
-       in the clean-clone CI run recorded in the README: B1's share 14.6 µVrms of the running
-       33.5 µVrms, above B1's budget of 10 µV; the datasheet's noise section states both. B1's
-       input pair and mirror are not grown yet (pending: review_R22).
+     - The model's run-mode noise takes B1's density from `.noise` on B1 shaped by 1 − H at the
+       run-mode cut-off, and the datasheet states it. B1's input pair grew to two strings a side of
+       twelve 0.6u/0.18u units and its mirror to two 2u/10u devices a side (failure notes), and
+       every row was re-run.
+     - The model's noise term and its pytest case (tests/test_model.py,
+       test_white_noise_through_first_order_pole: a flat density through H and through 1 − H
+       against the closed form); the model bench's model_vn_b1_running_uvrms; the datasheet's
+       noise section.
+     - Before the growth, B1's share was 14.6 µVrms of the running 33.5 µVrms at tt (24.0 µV/√Hz
+       at 1 Hz). In the clean-clone CI run of commit eb7dca6 of 2026-12-25: B1's share 7.34, 7.56
+       and 6.65 µVrms at tt, ss_1v08_0c and ff_1v32_70c, inside its 10 µV budget, of a running
+       31.1, 29.7 and 32.6 µVrms (the model's estimate from `.noise`); the noise row 21.16 µVrms;
+       pm_out 88.3, 88.1 and 88.9°; every row met.
    * - R23
      - The offset figure was an ill-conditioned extrapolation: a final value and a free time
        constant fitted to 4 ms of period means, a quarter of the loop's τ. A change of at most

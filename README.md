@@ -17,9 +17,9 @@ proportional to absolute temperature, which holds gm/C steady from 0 to 70 C.
        │ inp   ┌──────────┐ ota   ┌─────┐ cap                  ┌─────────────┐
        └──────►│  np_gm   ├───┬──►│ S1  ├──┬────────┐          │ np_dutygen  ├─► phi_n, phib
   out ────────►│ doublet  │   │   │ phi │  │        │          └─────────────┘
-      inn      └────┬─────┘   │   └─────┘ ═╪═ np_cap│           np_drivers: level shifters
-                    │ibn_gm   │   ┌─────┐  │ 40 pF  │           onto VDD, kit cells make phi,
-                    │         │   │     │  │        │           phi_n, phib and phib_n
+      inn      └────┬─────┘   │   └─────┘ ═╪═ np_cap│           np_drivers: kit cells on VDD
+                    │ibn_gm   │   ┌─────┐  │ 40 pF  │           make phi, phi_n, phib and
+                    │         │   │     │  │        │           phib_n from the phases
                     │         └───┤ S2  │◄─┤        │
                ┌────┴─────┐       │ phib│  │  ┌─────┴────┐
                │ np_iref  │       └─────┘  └─►│ np_hold  │ B2 holds ota at the capacitor voltage
@@ -71,22 +71,14 @@ carry and the mode does not work (the datasheet, section "The 10 mHz mode").
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` (which runs `make test`, and so
-`signoff run` on signoff/core.toml and signoff/nonius_pole.toml) on a clean clone of this tree
-(commit "Filter model: block decks, a short whole-filter step and the model at each corner, its
-tests, a planted fault in the top netlist, and the datasheet's generators") with an empty HOME, on
-2026-12-24. It ended with exit 0: core SIGNOFF PASS and nonius_pole SIGNOFF PASS (29 of 29
-specification items, all four planted faults caught). Every row that earlier runs printed gave
-the same figure to every digit. Its wall time was 42 min 5 s on 8 cores (spec check 2,033 s,
-planted faults 397 s), with two simulations of the 10 mHz record running beside it on the same
-machine, so that time is longer than CI's own; it is over the 30 minutes that CI aims at. The
-model bench adds three runs of about 3 to 4 minutes to the spec check, and its planted fault
-three more to the faults, which signoff runs two at a time. Earlier clean-clone runs, without
-the model: 24 min 13 s, 21 min 41 s and 27 min 6 s (the last with one other simulation
-running); CI on landings: 19 min 52 s, and 28 min 17 s for the generator's commit. A second
-clean-clone run, on commit "The 10 mHz mode on transistors at tt: charge per window, effective duty
-and offset, recorded outside CI; review rows R5 and R13", alone on the machine, printed the same
-figures to every digit (identical spec/values.csv), ended with both configurations SIGNOFF PASS and
-took 32 min 51 s (spec check 1,517 s, planted faults 367 s): still over 30 minutes.
+`signoff run` on signoff/core.toml and signoff/nonius_pole.toml) on a clean clone of commit eb7dca6
+("Switch drivers: the four kit cells on VDD fed from the phases ...") with an empty HOME, on
+2026-12-25. It ended with exit 0: core SIGNOFF PASS and nonius_pole SIGNOFF PASS (38 of 38 items
+of the spec check, all four planted faults caught). Its wall time was 35 min 1 s on 8 cores (spec
+check 1,546 s, planted faults 425 s) and its CPU time 224.7 minutes (user 223.4, sys 1.3), over
+the 180 CPU-minutes that keep a 2-core machine inside CI's 120 minutes (signoff/pending,
+ci_cpu). signoff noted one operating point reached by ngspice's transient fallback, ota_cap of
+signoff/core.toml at ss_1v08_0c; the design review (R18) says why it stays.
 
 The whole-filter and block rows simulate the extracted layouts of the drawn cells (np_core, np_gm,
 np_buf, np_hold, np_tg) and of the kit's driver cells, with the reference (np_iref) and the
@@ -99,37 +91,43 @@ ff_1v32_70c (fast, 1.32 V, 70 C, bcs passives).
 
 | row | limit | view | tt | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|---|
-| cut-off, step fit (fc_typ, fc_corners) | 8.5 to 11.5 Hz at tt, 6 to 16 Hz | schematic | 9.84 Hz | 9.12 Hz | 11.59 Hz |
-| gm flatness over ±50 mV (gm_flat) | at most 10% | schematic | 2.87% | 3.00% | 3.04% |
-| analog supply current (idd) | at most 60 nA | schematic | 23.1 nA | | |
-| offset sigma, 30 mismatch samples (offset) | at most 5 mV | schematic | 1.40 mV | | |
+| cut-off, step fit (fc_typ, fc_corners) | 8.5 to 11.5 Hz at tt, 6 to 16 Hz | schematic | 9.87 Hz | 9.13 Hz | 11.58 Hz |
+| gm flatness over ±50 mV (gm_flat) | at most 10% | schematic | 2.90% | 3.00% | 2.57% |
+| analog supply current (idd) | at most 60 nA | schematic | 23.8 nA | | |
+| offset sigma, 30 mismatch samples (offset) | at most 5 mV | schematic | 1.33 mV | | |
 | noise 0.1 to 10 Hz, .noise estimate (noise) | at most 60 µVrms | schematic | 21.2 µVrms | | |
-| phase margin of B1 (pm_out) | at least 60° | schematic | 90.3° | 90.0° | 90.9° |
-| phase margin of B2, worse state (pm_hold) | at least 60° | schematic | 74.5° | 64.5° | 73.4° |
+| phase margin of B1 (pm_out) | at least 60° | schematic | 88.3° | 88.1° | 88.9° |
+| phase margin of B2, worse state (pm_hold) | at least 60° | schematic | 74.5° | 75.6° | 73.4° |
 | reference start-up, 1 ms ramp (startup) | at most 1 ms | schematic | 0.05 ms | 0.15 ms | 0 ms |
 | restart from a forced zero-current state (startup_release) | at most 1 ms | schematic | 0.35 ms | 0.35 ms | 0.26 ms |
 | start-up from a 10 µs ramp (startup_fast_ramp) | at most 1 ms | schematic | 0.35 ms | 0.36 ms | 0.26 ms |
 | start-up from a 100 ms ramp (startup_slow_ramp) | at most 1 ms | schematic | 0 ms | 0 ms | 0 ms |
 | recovery from a dip to a quarter of the supply (startup_dip) | at most 1 ms | schematic | 0.98 ms | 0.86 ms | 0.30 ms |
-| gm at 0 C against 27 C (gm_cold) | at most 5% | schematic | 2.12% | 2.30% | 0.53% |
-| gm at 70 C against 27 C (gm_hot) | at most 5% | schematic | 2.08% | 3.35% | 2.57% |
+| gm at 0 C against 27 C (gm_cold) | at most 5% | schematic | 2.00% | 2.26% | 0.69% |
+| gm at 70 C against 27 C (gm_hot) | at most 5% | schematic | 2.26% | 3.29% | 2.59% |
 | gm at zero input, sigma/mean of 30 samples (gm0_sigma) | at most 3% | schematic | 2.48% | 2.79% | 1.85% |
 | on-resistance of S1 and S2 at 0.6 V (ron_s1, ron_s2) | at most 1 MOhm | met | 28.0 kOhm | 376 kOhm | 7.6 kOhm |
-| running filter's offset without mismatch (offset_sys) | within ±2 mV | schematic | +0.19 mV | +0.11 mV | +0.82 mV |
-| power-up acquisition to within 5 mV (acquisition) | at most 19 ms | schematic | 11.7 ms | 13.5 ms | 8.9 ms |
+| running filter's offset without mismatch (offset_sys) | within ±2 mV | schematic | +0.13 mV | +0.07 mV | +0.84 mV |
+| power-up acquisition to within 5 mV (acquisition) | at most 19 ms | schematic | 11.7 ms | 13.6 ms | 8.9 ms |
 | B2's phase margin, worst of 30 samples (pm_hold_mc) | at least 60° | schematic | | | 71.6° |
-| start-up from the 1 ms ramp, worst of 30 samples (startup_mc) | at most 1 ms | schematic | | 0.21 ms | 0 ms |
+| start-up from the 1 ms ramp, worst of 30 samples (startup_mc) | at most 1 ms | schematic | | 0.20 ms | 0 ms |
 | restart, worst of 30 samples (startup_release_mc) | at most 1 ms | schematic | | 0.36 ms | 0.27 ms |
-| capacitance on ota in the drawn core (c_ota, core.toml) | at most 30 fF | met | 12.78 fF | 12.86 fF | 12.71 fF |
+| out − in with DVDD off after VDD (power_off) | within ±2 mV | schematic | +0.05 mV | −0.19 mV | +0.04 mV |
+| out − in as DVDD rises 20 ms late (power_lag) | at most 2 mV | schematic | 0.10 mV | 0.12 mV | 0.04 mV |
+| reference output biasing gm, B1, B2 at the small-signal benches' operating points (iref_gm, iref_out, iref_hold) | 1.0 to 2.4 nA | schematic | 1.445 to 1.448 nA | 1.323 to 1.327 nA | 1.817 to 1.838 nA |
+| the same at 0, 27 and 70 C (iref_gm_temp) | 1.0 to 2.4 nA | schematic | 1.34 to 1.62 nA | 1.32 to 1.57 nA | 1.40 to 1.82 nA |
+| the same in the noise bench (iref_noise) | 1.0 to 2.4 nA | schematic | 1.437 nA | | |
+| the same over the gm0 samples (iref_gm0_mc) and the stab_hold samples (iref_hold_mc) | 1.0 to 2.4 nA | schematic | 1.41 to 1.54 nA | 1.29 to 1.42 nA | 1.78 to 1.91 nA |
+| capacitance on ota in the drawn core (c_ota, core.toml) | at most 30 fF | met | 12.78 fF | 12.86 fF | 12.72 fF |
 | drawn core area (core_area, core.toml) | at most 15,000 µm² | met | 12,585 µm² | | |
 | generator bench, failed checks (logic_bench) | 0 | configured | 0 | | |
 | generator reset test, unknown output bits (logic_reset) | 0 | configured | 0 | | |
 | routed generator, worst setup slack, slow and fast Liberty, 5% derate (flow_setup) | at least 0 ns | configured | 28.84 ns | | |
 | routed generator, worst hold slack (flow_hold) | at least 0 ns | configured | 0.15 ns | | |
 | routed generator, routing DRC and antenna violations (flow_violations) | 0 | configured | 0 | | |
-| model's cut-off against the transistors' (model_fc) | at most 10% | schematic | 0.38% | 0.70% | 0.11% |
-| model: 10 mHz mode's cut-off, P = 10000, D = 1 (fc_10mhz, stretch) | 7.5 to 12.5 mHz | schematic | 10.01 mHz | 9.60 mHz | none |
-| model: dynamic range at 1% THD (dr, stretch) | at least 60 dB | schematic | 79.9 dB | 77.3 dB | at least 80.2 dB |
+| model's cut-off against the transistors' (model_fc) | at most 10% | schematic | 0.29% | 0.60% | 0.07% |
+| model: 10 mHz mode's cut-off, P = 10000, D = 1 (fc_10mhz, stretch) | 7.5 to 12.5 mHz | schematic | 10.08 mHz | 9.59 mHz | none |
+| model: dynamic range at 1% THD (dr, stretch) | at least 60 dB | schematic | 80.6 dB | 78.0 dB | at least 80.7 dB |
 
 The rows from startup_release to startup_release_mc are the project's own. A start-up time
 of 0 ms means that the reference had settled before the supply reached 90%. The dip recovery at tt
@@ -137,12 +135,12 @@ of 0 ms means that the reference had settled before the supply reached 90%. The 
 in 0.30 ms there. The noise row
 is an estimate from `.noise` with S1 held closed, referred to the input and shaped by the ideal
 10 Hz response, because ngspice has no periodic noise analysis; the filter model's estimate for
-the running filter, also from `.noise` on the blocks, is 33.5 µVrms at tt (the transconductor's
-white noise folded by 1/d, B1 through 1 − H). The model rows come from the model bench (model/bench.py):
+the running filter, also from `.noise` on the blocks, is 31.1 µVrms at tt (the transconductor's
+white noise folded by 1/d, B1 through 1 − H, whose share is 7.3 µVrms). The model rows come from the model bench (model/bench.py):
 it simulates the transconductor, B1 and the drawn core's clocked terms as block decks and the
 whole filter's step on a 4.6 ms record at each corner, builds the model from the blocks, and
-compares its cut-off with the transistors' over the same window (10.03, 9.28 and 11.89 Hz on
-transistors against 10.00, 9.21 and 11.88 Hz from the model at tt, ss_1v08_0c and ff_1v32_70c). signoff names the model rows "met on the
+compares its cut-off with the transistors' over the same window (10.03, 9.27 and 11.89 Hz on
+transistors against 10.01, 9.22 and 11.88 Hz from the model at tt, ss_1v08_0c and ff_1v32_70c). signoff names the model rows "met on the
 schematic" because the reference and the capacitor are schematics in its decks. fc_10mhz has no
 figure at ff_1v32_70c, where the capacitor node's leakage (1.98 pA at 70 C) exceeds what 0.01%
 duty can carry, so signoff records that stretch row as not measured; the open item fc_10mhz_ff
@@ -152,9 +150,9 @@ All four planted faults are caught in that run: doublet_one_to_one by gm_flat, s
 by startup (at tt and ss_1v08_0c; at ff_1v32_70c leakage alone starts the faulty reference, and
 that case stands in signoff/pending), dutygen_codes_mid_period by logic_bench, and
 core_bias_lines_shorted (the core's B1 bias port tied to the transconductor's bias line in the
-top netlist) by model_fc: the transistors' cut-off falls to 0.87, 0.21 and 2.96 Hz at tt,
+top netlist) by model_fc: the transistors' cut-off falls to 0.86, 0.19 and 2.97 Hz at tt,
 ss_1v08_0c and ff_1v32_70c while the model, built from correctly biased blocks, stays at
-10 to 12 Hz (fc_err_pct 1,055, 4,295 and 301%). The drawn core passes DRC and LVS
+9 to 12 Hz (fc_err_pct 1,065, 4,718 and 300%). The drawn core passes DRC and LVS
 (signoff/core.toml). The crossings of the ranges are recorded in doc/crossings.md. The datasheet
 (doc/datasheet.md) is generated from this run by `make datasheet`.
 
