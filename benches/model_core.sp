@@ -11,7 +11,6 @@ clocked terms of the drawn core, for the filter model
 
 * supplies
 vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
 
 * bias from the reference, each output through a measuring source
 xref vdd 0 ibn_gm_ref ibn_out_ref ibn_hold_ref np_iref

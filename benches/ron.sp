@@ -1,7 +1,6 @@
 switch on-resistance at mid-rail
 * supplies
 vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
 
 * generator outputs as DC levels: track for S1, hold for S2
 vphi_n phi_n_in 0 0

@@ -1,7 +1,6 @@
 hold buffer loop gain in both switch states
 * supplies, the buffer on its own source so that its current prints apart
 vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
 vdd_b2 vdd_b2 0 {vdd}
 
 * bias from the reference, B2's through the ammeter vbias; its output-buffer unit into a diode
